@@ -1,0 +1,74 @@
+Design review
+=============
+
+This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review, which worked from the plan alone with nothing simulated, and their fixes are proposals. A row marked open names what will cover it once that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 13 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A transient that starts from the operating point finds the integrator with no DC path. IIN pulls VSUM to about -0.5 V, VMEM sits at the upper rail above VTHR with the comparator high, and an edge-triggered one-shot never fires. A power-up with IIN flowing before IBIAS reaches the same state in silicon.
+     - Blocks rate_error, threshold_sigma and release.
+     - The reset drive is the pulse OR the comparator output, so the reset holds while VMEM is above VTHR. Every neuron bench starts from the operating point and must see a spike. The startup row requires the first spike within 150 us of IBIAS with 20 nA flowing before power-up.
+     - Open: neuron_rate and neuron_threshold from the operating point, and the neuron_startup bench with the startup row.
+   * - R2
+     - The loop bench leaves VSUM with no DC path. A single pfet_g5v0d10v5 gate held only by 1 pF gave a singular matrix in ngspice, which still exited 0. The OTA rails, the loop gain never reaches 0 dB, and phase_margin fails for a sound design, so the short_miller_cap fault can catch nothing.
+     - Blocks phase_margin and the short_miller_cap fault.
+     - A 1 GH inductor in series with a DC source is placed from VMEM to VSUM on the loop side of the probe. The margin is read at VMEM = 1.0 V and 2.0 V, and the bench prints both operating points.
+     - Open: ota_loop at both operating points and every corner, and the short_miller_cap fault entry.
+   * - R3
+     - With only a 1 GH feedback inductor, the 96 fF of gate capacitance at the inverting input keeps the loop closed below about 16 Hz and well above it. The gain reads about 0 dB wherever the DC gain should be read.
+     - Blocks ota_dc_gain.
+     - An LC servo is used (1 GH from the output to the inverting input and 1 F from the inverting input to VREF), and the gain is read at 1 Hz.
+     - Open: ota_ac, compared once with the hand value gm1*(ro2||ro4)*gm6*(ro6||ro7).
+   * - R4
+     - With one switch across the membrane, VSUM is still near 1.75 V when a 30 ns pulse ends, because the OTA slews at only 4 uA / 0.5 pF = 8 V/us. Returning VSUM to VREF moves 50 to 80 fF times 0.75 V through the membrane, which is 4 to 8% of C*Vth, and rate_error misses 5% at every input current.
+     - Blocks rate_error.
+     - Two reset switches with their sources at VREF, one across the membrane and one from VSUM to VREF, are driven by a two-phase pulse. The OTA settles as a follower before the membrane is released. Residual charge has its own 0.5% line in the rate budget.
+     - Open: neuron_rate at tt, ss_hot and ff_cold, and a reset transient at each of these corners that prints VMEM and VSUM at release.
+   * - R5
+     - A 1 x 0.5 um nfet_g5v0d10v5 switch with its gate at 3.0 V, at ss and 125 C, has 6.7 kOhm with its source at 1.0 V, 37 kOhm at 1.7 V and 360 kOhm at 1.9 V. A single switch whose source rides up with VSUM stalls and leaves 276 mV on the membrane at ss_hot, and the rate is about 23% high.
+     - Blocks rate_error at ss_hot.
+     - Both switch sources sit at VREF, as in R4. Each switch must keep VGS - Vth of at least 0.9 V at ss_hot, and Ron*C must be at most a seventh of phase A, which needs W/L of at least 4 at L = 0.5 um.
+     - Partly: the test_guard_ring bench measures the on-resistance of the reset-switch candidate at every corner against 4.29 kOhm (Ron*C at most a seventh of the 30 ns phase A with 1 pF). Open: the neuron bench with the drawn switches.
+   * - R6
+     - The offset budget gave 3 mV each to the OTA and the comparator, 4.24 mV in quadrature and above the 3.5 mV aim. At a true 4.24 mV, a 40-sample estimate exceeds 5 mV on about 5% of draws. The NMOS load of the OTA adds about 1.4 mV referred to the input.
+     - Degrades threshold_sigma.
+     - Each block gets 2.5 mV with its load devices referred to the input.
+     - Open: neuron_threshold with 40 samples, and the offset of each block alone against its Pelgrom estimate.
+   * - R7
+     - A gradient step was taken only when the distance improved by more than delta, the reverse of line 1 of Algorithm 1. A unit locked at 0.050 that improves to 0.046 with delta = 0.01 keeps stepping back and stops after theta iterations just short of the specification.
+     - Degrades the sizer proof.
+     - A gradient step is taken whenever the distance has not grown by more than delta, any improvement included, and always on the first iteration.
+     - Open: a unit test in which small improvements keep descending, and one in which growth past delta steps back.
+   * - R8
+     - In one ngspice process with L = 1, 25 and 2 um, the 25 um point failed to parse and the second and third points both printed the current of the first, with exit status 0. DE mutation can also leave [0, 1]. Stale figures zero the gradients and can count a start as meeting the specification.
+     - Blocks release of the sizer.
+     - Points are clipped to [0, 1], ranges lie inside the model bins, and differences at an upper bound are taken inward. Old plots are destroyed before each point, every point prints its own index, and the process restarts after a parse error. A failed point scores worst and is left out of the gradient.
+     - Open: a batch test with an out-of-bin point in the middle, whose neighbours must keep their own figures.
+   * - R9
+     - With 4 units in the CI short form, three stop together at theta = 5, leaving one unit that continues and no two distinct DE partners. A draw without replacement raises, and a draw with replacement collapses the mutation to x_best.
+     - Blocks release of the sizer.
+     - When fewer than two units continue, partners are drawn from the whole group other than the refilled unit. A group of fewer than three gets a new seeded point, and a refilled unit starts fresh.
+     - Open: unit tests with a group of three in which two stop together, and with every unit stopped.
+   * - R10
+     - CI ran the tests and sign-off but built nothing. Because build/ is never committed, drc, lvs and pex fail on missing files once a pending row is removed.
+     - Blocks release.
+     - CI runs ``make build`` before ``make test`` and ``signoff run``, and runs sign-off once on each configuration.
+     - .ci/run, which builds every view before the tests and sign-off, on a fresh clone with an empty HOME.
+   * - S1
+     - The OTA cannot recover its Miller capacitor within the reset pulse. At firing VMEM is 2.0 V. Phase A pulls it to 1.0 V, and Cc (0.5 pF) drags the second-stage gate down by about 1 V, which turns the NMOS driver off. Only the first stage restores that charge, which takes 0.5 pF x 1 V / 4 uA = 125 ns, longer than the 100 ns pulse. In phase B both nodes rise 0.2 V or more above VREF. With about 0.13 pF on VSUM, about 26 mV (2.6%) is left on C against the 0.5% budgeted, and the rate error at 200 nA becomes about 6.6%.
+     - Blocks rate_error.
+     - Add a binding OTA budget at ss_hot for recovering Cc and settling to 1 mV within the pulse after a 1 V reset step (about 20 V/us and 8 MHz). Size the tail current and Cc to that budget.
+     - Open: a reset-recovery bench of the OTA at ss_hot, once the OTA is built.
+   * - S2
+     - No load is defined for SPIKE, whose driver also switches the reset switches. A driver sized for the switch gates (about 10 fF) passes every row, but 0.6 pF of routing in a user's design stretches the edge to about 30 ns, the whole of phase A. The reset then depends on the routing, and the margin gained by the fix of S1 is lost in use.
+     - Degrades rate_error in use.
+     - Give a maximum SPIKE load in the port table. Drive SPIKE from its own buffer, apart from the switch gates, and put that load on SPIKE in every neuron bench.
+     - Open: the pulse generator and neuron benches with the stated SPIKE load, once they are built.

@@ -1,0 +1,213 @@
+# Primitive and geometry tests
+
+import klayout.db as db
+import pytest
+
+from dhovel import canvas, guard_ring, mos, patterns
+from dhovel.current_mirror import current_mirror, differential_pair
+from dhovel.mim_array import check_columns, mim_array
+
+
+@pytest.fixture
+def layout():
+    result = db.Layout()
+    result.dbu = 0.001
+    return result
+
+
+@pytest.fixture
+def cache(tmp_path):
+    return tmp_path / "devices"
+
+
+def labels(cell, layout):
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text_string)
+    return found
+
+
+# geometry helpers
+
+def test_union_takes_the_outermost_edges_in_either_order():
+    low = canvas.box(0, 0, 1, 1)
+    high = canvas.box(2, -1, 3, 0.5)
+    for boxes in ([low, high], [high, low]):
+        assert canvas.union(boxes) == canvas.box(0, -1, 3, 1)
+
+
+def test_union_of_nothing_fails():
+    with pytest.raises(ValueError):
+        canvas.union([])
+
+
+def test_box_orders_its_corners():
+    assert canvas.box(1, 1, 0, 0) == canvas.box(0, 0, 1, 1)
+
+
+def test_box_snaps_to_the_grid():
+    shape = canvas.box(0.0012, 0, 0.4988, 1)
+    assert shape.left == 0.0 and shape.right == 0.5
+
+
+@pytest.mark.parametrize("length, count", [(0.169, 0), (0.17, 1), (0.509, 1), (0.51, 2), (0.85, 3)])
+def test_cut_count_at_each_step(length, count):
+    assert canvas.cut_count(length, 0.17, 0.17, 0.0) == count
+
+
+def test_via_needs_room_for_its_enclosures(layout):
+    drawing = canvas.Canvas(layout, "via_room")
+    drawing.via("met1", "met2", canvas.box(0, 0, 0.32, 0.32))
+    with pytest.raises(ValueError, match="too small"):
+        drawing.via("met1", "met2", canvas.box(0, 0, 0.315, 0.32))
+    with pytest.raises(ValueError, match="not below"):
+        drawing.via("met2", "met1", canvas.box(0, 0, 1, 1))
+
+
+# placement patterns
+
+def test_interdigitate_keeps_one_centroid():
+    for reference, output in [(1, 2), (2, 4), (2, 2), (4, 8), (2, 6), (3, 6)]:
+        pattern = patterns.interdigitate(reference, output)
+        assert pattern.count("R") == reference and pattern.count("O") == output
+        assert patterns.centroid(pattern, "R") == patterns.centroid(pattern, "O")
+
+
+def test_interdigitate_in_both_orders_of_size():
+    assert patterns.interdigitate(1, 4) == list("OOROO")
+    assert patterns.interdigitate(4, 1) == list("RRORR")
+
+
+@pytest.mark.parametrize("reference, output", [(0, 2), (2, 0), (1.0, 2), ("2", 2), (True, 2)])
+def test_interdigitate_refuses_bad_counts(reference, output):
+    with pytest.raises(ValueError):
+        patterns.interdigitate(reference, output)
+
+
+def test_common_centroid_pattern():
+    pattern = patterns.common_centroid(4)
+    assert "".join(pattern) == "ABBAABBA"
+    assert patterns.centroid(pattern, "A") == patterns.centroid(pattern, "B")
+
+
+@pytest.mark.parametrize("fingers", [0, 1, 3, 2.0, "4", None])
+def test_common_centroid_refuses_odd_or_garbled(fingers):
+    with pytest.raises(ValueError, match="fingers"):
+        patterns.common_centroid(fingers)
+
+
+@pytest.mark.parametrize("dummies, ok", [(-1, False), (0, True), (4, True), (5, False), (1.0, False)])
+def test_dummy_count_limits(dummies, ok):
+    if ok:
+        assert patterns.with_dummies(["A"], dummies).count("D") == 2 * dummies
+    else:
+        with pytest.raises(ValueError, match="dummies"):
+            patterns.with_dummies(["A"], dummies)
+
+
+def test_centroid_of_a_missing_name_fails():
+    with pytest.raises(ValueError):
+        patterns.centroid(list("AB"), "C")
+
+
+# guard ring
+
+@pytest.mark.parametrize("width, ok", [(0.285, False), (0.29, True), (5.0, True), (5.005, False), ("wide", False)])
+def test_guard_ring_width_limits(layout, width, ok):
+    inner = canvas.box(0, 0, 5, 5)
+    if ok:
+        block = guard_ring.guard_ring(layout, f"ring_{width}", "ptap", inner, width)
+        assert len(block.ports["VSS"]) == 4
+    else:
+        with pytest.raises(ValueError, match="width"):
+            guard_ring.guard_ring(layout, "ring_bad", "ptap", inner, width)
+
+
+def test_guard_ring_refuses_unknown_kind_and_tiny_box(layout):
+    with pytest.raises(ValueError, match="kind"):
+        guard_ring.guard_ring(layout, "ring_kind", "deepwell", canvas.box(0, 0, 5, 5))
+    with pytest.raises(ValueError, match="inner"):
+        guard_ring.guard_ring(layout, "ring_small", "ptap", canvas.box(0, 0, 0.995, 5))
+
+
+def test_guard_ring_is_closed(layout):
+    block = guard_ring.guard_ring(layout, "ring_closed", "nwell", canvas.box(0, 0, 6, 4), net="VDD")
+    tap = db.Region(block.cell.shapes(layout.layer(65, 44))).merged()
+    assert tap.count() == 1
+    polygon = next(tap.each())
+    assert polygon.holes() == 1
+    well = db.Region(block.cell.shapes(layout.layer(64, 20)))
+    assert not well.is_empty()
+
+
+# rows, mirror and pair
+
+def test_mirror_pattern_and_rails(layout, cache):
+    block = current_mirror(layout, "mirror", "nfet", 1, 1, 2, 2, 1, cache=cache)
+    assert "".join(block.pattern) == "DOROOROD"
+    assert set(block.ports) == {"IN", "OUT", "S", "B"}
+
+
+@pytest.mark.parametrize("name, value", [("fingers", 0), ("fingers", 17), ("ratio", 0), ("ratio", 17), ("ratio", 1.5)])
+def test_mirror_count_limits(layout, cache, name, value):
+    arguments = {"fingers": 1, "ratio": 1}
+    arguments[name] = value
+    with pytest.raises(ValueError, match=name):
+        current_mirror(layout, "mirror_bad", "nfet", 1, 1, arguments["fingers"], arguments["ratio"], 0, cache=cache)
+
+
+def test_mirror_refuses_unknown_type(layout, cache):
+    with pytest.raises(ValueError, match="type"):
+        current_mirror(layout, "mirror_type", "jfet", 1, 1, 1, 1, 0, cache=cache)
+
+
+def test_pair_pattern_and_rails(layout, cache):
+    block = differential_pair(layout, "pair", "pfet", 1, 1, 2, 1, cache=cache)
+    assert "".join(block.pattern) == "DABBAD"
+    assert set(block.ports) == {"DA", "DB", "GA", "GB", "S", "B"}
+
+
+def test_pair_refuses_odd_fingers(layout, cache):
+    with pytest.raises(ValueError, match="fingers"):
+        differential_pair(layout, "pair_odd", "nfet", 1, 1, 3, 1, cache=cache)
+
+
+def test_row_refuses_a_net_without_rail(layout, cache):
+    fingers = [mos.Finger("S", "D", "G")]
+    with pytest.raises(ValueError, match="no rail"):
+        mos.mos_row(layout, "row_norail", "nfet", 1, 0.5, fingers, below=["S"], cache=cache)
+
+
+def test_row_refuses_a_narrow_gap(layout, cache):
+    fingers = [mos.Finger("S", "D", "G")]
+    with pytest.raises(ValueError, match="gap"):
+        mos.mos_row(layout, "row_gap", "nfet", 1, 0.5, fingers, below=["S", "D"], gap=0.395, cache=cache)
+
+
+def test_row_refuses_a_bad_tie(layout, cache):
+    fingers = [mos.Finger("S", "D", "G", tie="gate")]
+    with pytest.raises(ValueError, match="tie"):
+        mos.mos_row(layout, "row_tie", "nfet", 1, 0.5, fingers, below=["S", "D"], cache=cache)
+
+
+# MIM array
+
+def test_mim_array_counts(layout, cache):
+    block = mim_array(layout, "caps", 2, 2, 2, cache=cache)
+    assert block.units == {"A": 4, "B": 4}
+    assert block.dummies == 6 * 4 - 8
+    assert set(block.ports) == {"A", "B", "BOT"}
+
+
+@pytest.mark.parametrize("columns", [["A", "B"], ["A", "B", "C", "B", "A"], ["D", "A", "D"], [], ["A", ""]])
+def test_mim_array_refuses_bad_columns(columns):
+    with pytest.raises(ValueError, match="columns"):
+        check_columns(columns)
+
+
+@pytest.mark.parametrize("rows", [0, 33, 2.5])
+def test_mim_array_row_limits(layout, cache, rows):
+    with pytest.raises(ValueError, match="rows"):
+        mim_array(layout, "caps_bad", 2, 2, rows, cache=cache)
