@@ -1,4 +1,4 @@
-#!/usr/bin/env bash
+#!/bin/sh
 # Netlist test cells with xschem
 
 set -u
@@ -12,6 +12,14 @@ export PDK_ROOT
 if [ $# -eq 0 ]; then
     echo "usage: $0 CELL... (writes build/netlist/CELL.spice from xschem/CELL.sch)" >&2
     exit 2
+fi
+if [ ! -f "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" ]; then
+    echo "netlist: no sky130A xschem set-up under PDK_ROOT=$PDK_ROOT" >&2
+    exit 1
+fi
+if ! command -v xschem >/dev/null; then
+    echo "netlist: xschem is not on PATH" >&2
+    exit 1
 fi
 mkdir -p "$out"
 
@@ -40,7 +48,7 @@ run_xschem() {
         code=$?
         [ $code -eq 0 ] && return 0
         echo "netlist: xschem exited $code (attempt $attempt of 3)"
-        sleep $((attempt + RANDOM % 3))
+        sleep $((attempt + $$ % 3))
     done
     return 1
 }
