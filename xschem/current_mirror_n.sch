@@ -14,12 +14,12 @@ W=\{W\}
 L=\{L\}
 nf=1
 mult=\{fingers\}
-ad="'W * 0.29'"
-as="'W * 0.29'"
-pd="'2 * (W + 0.29)'"
-ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
+ad="'W*0.29'"
+as="'W*0.29'"
+pd="'2*(W+0.29)'"
+ps="'2*(W+0.29)'"
+nrd="'0.29/W'"
+nrs="'0.29/W'"
 sa=0
 sb=0
 sd=0
@@ -38,12 +38,12 @@ W=\{W\}
 L=\{L\}
 nf=1
 mult=\{fingers*ratio\}
-ad="'W * 0.29'"
-as="'W * 0.29'"
-pd="'2 * (W + 0.29)'"
-ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
+ad="'W*0.29'"
+as="'W*0.29'"
+pd="'2*(W+0.29)'"
+ps="'2*(W+0.29)'"
+nrd="'0.29/W'"
+nrs="'0.29/W'"
 sa=0
 sb=0
 sd=0
@@ -62,12 +62,12 @@ W=\{W\}
 L=\{L\}
 nf=1
 mult=\{2*dummies\}
-ad="'W * 0.29'"
-as="'W * 0.29'"
-pd="'2 * (W + 0.29)'"
-ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
+ad="'W*0.29'"
+as="'W*0.29'"
+pd="'2*(W+0.29)'"
+ps="'2*(W+0.29)'"
+nrd="'0.29/W'"
+nrs="'0.29/W'"
 sa=0
 sb=0
 sd=0

@@ -43,7 +43,7 @@ run_xschem() {
     for attempt in 1 2 3; do
         rm -f "$state/$2"
         HOME=$state xschem -n -s -q -x --rcfile "$here/xschemrc" \
-            --tcl 'set undo_type memory' --tcl 'set lvs_netlist 1' \
+            --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
             -o "$state" -N "$2" "$1" >"$state/log" 2>&1
         code=$?
         [ $code -eq 0 ] && return 0

@@ -20,7 +20,7 @@ N -80 20 -120 20 {lab=VSS}
 C {devices/lab_pin.sym} -120 20 0 0 {name=l3 lab=VSS}
 N 80 20 120 20 {lab=VSS}
 C {devices/lab_pin.sym} 120 20 0 1 {name=l4 lab=VSS}
-C {current_mirror_p.sym} 400 0 0 0 {name=x2 W=2 L=2 fingers=2 ratio=2 dummies=1}
+C {current_mirror_p.sym} 400 0 0 0 {name=x2 W=2 L=6 fingers=2 ratio=2 dummies=1}
 N 320 -20 280 -20 {lab=PIN}
 C {devices/lab_pin.sym} 280 -20 0 0 {name=l5 lab=PIN}
 N 480 -20 520 -20 {lab=POUT}
