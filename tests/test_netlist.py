@@ -68,7 +68,7 @@ def test_xschem_netlist():
     print("taking the sizes")
     assert primitive_sizes(CASE, "test_current_mirror") == {
         "x1": ("current_mirror_n", MIRROR),
-        "x2": ("current_mirror_p", MIRROR),
+        "x2": ("current_mirror_p", {**MIRROR, "L": 6.0}),
         "x3": ("guard_ring_p", {}),
         "x4": ("guard_ring_n", {}),
     }
