@@ -15,7 +15,8 @@ netlists:
 layouts:
 	$(PYTHON) -m dhovel.cells build/netlist build/gds
 
-test:
+# The reader's tests compare a committed netlist with a fresh one
+test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration before failing, so one report does not hide another

@@ -62,6 +62,12 @@ def tie_rail(top, rail, ring):
         top.via("met1", "met2", box(middle.x - 0.17, middle.y - 0.17, middle.x + 0.17, middle.y + 0.17))
 
 
+def label_pins(top, block, nets, pins, layer="met2"):
+    """Label the rail or bus of each named pin with the net it carries."""
+    for pin in pins:
+        top.label(layer, nets[pin], block.port(nets[pin], layer).shape)
+
+
 def tie_supplies(top, block, nets, ring, supply):
     """Tie the source and body rails that sit on a supply to the ring around them."""
     tied = set()
@@ -86,10 +92,8 @@ def test_guard_ring(layout, design):
 
     n, p, well, outer = stack(layout, top, "test_guard_ring", nmos, pmos)
 
-    # label every rail
-    for block, nets in ((n, n_nets), (p, p_nets)):
-        for pin in ("D", "G", "S"):
-            top.label("met2", nets[pin], block.port(nets[pin]).shape)
+    label_pins(top, n, n_nets, ("D", "G", "S"))
+    label_pins(top, p, p_nets, ("D", "G", "S"))
     finish(top, outer.outline)
     return top.cell
 
@@ -107,9 +111,8 @@ def test_current_mirror(layout, design):
     # tie the supply rails to their rings and label the rest
     tie_supplies(top, n, n_nets, outer, "VSS")
     tie_supplies(top, p, p_nets, well, "VDD")
-    for block, nets in ((n, n_nets), (p, p_nets)):
-        for pin in ("IN", "OUT"):
-            top.label("met2", nets[pin], block.port(nets[pin]).shape)
+    label_pins(top, n, n_nets, ("IN", "OUT"))
+    label_pins(top, p, p_nets, ("IN", "OUT"))
     finish(top, outer.outline)
     return top.cell
 
@@ -123,8 +126,7 @@ def test_differential_pair(layout, design):
     well = ring_around(layout, top, "test_differential_pair_nwell", "nwell", grow(p.outline, RING_GAP), "VDD")
     outer = ring_around(layout, top, "test_differential_pair_ptap", "ptap", grow(well.outline, NWELL_TO_PTAP), "VSS")
     tie_supplies(top, p, nets, well, "VDD")
-    for pin in ("DA", "DB", "GA", "GB", "S"):
-        top.label("met2", nets[pin], p.port(nets[pin]).shape)
+    label_pins(top, p, nets, ("DA", "DB", "GA", "GB", "S"))
     finish(top, outer.outline)
     return top.cell
 
@@ -135,8 +137,7 @@ def test_mim_array(layout, design):
     array = mim_array(layout, "test_mim_array_caps", array_sizes["W"], array_sizes["L"], int(array_sizes["rows"]), nets=nets)
     a = top.place(array, 0, 0)
     ring_around(layout, top, "test_mim_array_ptap", "ptap", grow(a.outline, RING_GAP), "VSS")
-    top.label("met4", nets["A"], a.port(nets["A"]).shape)
-    top.label("met4", nets["B"], a.port(nets["B"]).shape)
+    label_pins(top, a, nets, ("A", "B"), layer="met4")
     sheet = a.port(nets["BOT"]).shape
     top.label("met3", nets["BOT"], box(sheet.left, sheet.bottom, sheet.left + 0.6, sheet.bottom + 0.6))
     return top.cell

@@ -119,12 +119,11 @@ def mos_row(layout, name, kind, w, l, fingers, below, gap=GAP_DEFAULT, cache=mag
     # rails
     left = -0.2
     right = diffs.right + 0.2
-    block = Block(canvas.cell, box(0, 0, 1, 1))
-    for net, y in list(zip(below, below_y)) + list(zip(above, above_y)):
-        rail = canvas.rect("met2", box(left, y - RAIL_WIDTH / 2, right, y + RAIL_WIDTH / 2))
+    rails = [(net, canvas.rect("met2", box(left, y - RAIL_WIDTH / 2, right, y + RAIL_WIDTH / 2)))
+             for net, y in list(zip(below, below_y)) + list(zip(above, above_y))]
+    block = Block(canvas.cell, union([canvas.cell.dbbox()]))
+    for net, rail in rails:
         block.add(net, "met2", rail)
-    block.outline = union([canvas.cell.dbbox()])
-    block.diffusion = diffs
     return block
 
 

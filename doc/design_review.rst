@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review, which worked from the plan alone with nothing simulated, and their fixes are proposals. A row marked open names what will cover it once that part is built.
+This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review, which worked from the plan alone with nothing simulated, and their fixes are proposals. Row B1 was found by a testbench of the primitives. A row marked open names what will cover it once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - A 1 x 0.5 um nfet_g5v0d10v5 switch with its gate at 3.0 V, at ss and 125 C, has 6.7 kOhm with its source at 1.0 V, 37 kOhm at 1.7 V and 360 kOhm at 1.9 V. A single switch whose source rides up with VSUM stalls and leaves 276 mV on the membrane at ss_hot, and the rate is about 23% high.
      - Blocks rate_error at ss_hot.
      - Both switch sources sit at VREF, as in R4. Each switch must keep VGS - Vth of at least 0.9 V at ss_hot, and Ron*C must be at most a seventh of phase A, which needs W/L of at least 4 at L = 0.5 um.
-     - Partly: the test_guard_ring bench measures the on-resistance of the reset-switch candidate at every corner against 4.29 kOhm (Ron*C at most a seventh of the 30 ns phase A with 1 pF). Open: the neuron bench with the drawn switches.
+     - Partly: the row switch_ron of signoff/primitives.toml (testbench guard_ring_switch) holds the on-resistance of the extracted 2 um / 0.5 um reset-switch candidate in test_guard_ring to at most 4.29 kOhm at every corner (Ron*C at most a seventh of the 30 ns phase A with 1 pF). It reads 3.09 kOhm at ss_hot in ``signoff run signoff/primitives.toml``. Open: the neuron bench with the drawn switches.
    * - R6
      - The offset budget gave 3 mV each to the OTA and the comparator, 4.24 mV in quadrature and above the 3.5 mV aim. At a true 4.24 mV, a 40-sample estimate exceeds 5 mV on about 5% of draws. The NMOS load of the OTA adds about 1.4 mV referred to the input.
      - Degrades threshold_sigma.
      - Each block gets 2.5 mV with its load devices referred to the input.
-     - Open: neuron_threshold with 40 samples, and the offset of each block alone against its Pelgrom estimate.
+     - Partly: the row pair_offset_sigma holds the 64 um2 PMOS pair of test_differential_pair, alone and without its load, to at most 2.7 mV over 40 mismatch samples against a Pelgrom figure of 2.12 mV. It reads 1.81 mV in ``signoff run signoff/primitives.toml``. Open: neuron_threshold with 40 samples, and each block's offset with its load devices.
    * - R7
      - A gradient step was taken only when the distance improved by more than delta, the reverse of line 1 of Algorithm 1. A unit locked at 0.050 that improves to 0.046 with delta = 0.01 keeps stepping back and stops after theta iterations just short of the specification.
      - Degrades the sizer proof.
@@ -66,9 +66,14 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - The OTA cannot recover its Miller capacitor within the reset pulse. At firing VMEM is 2.0 V. Phase A pulls it to 1.0 V, and Cc (0.5 pF) drags the second-stage gate down by about 1 V, which turns the NMOS driver off. Only the first stage restores that charge, which takes 0.5 pF x 1 V / 4 uA = 125 ns, longer than the 100 ns pulse. In phase B both nodes rise 0.2 V or more above VREF. With about 0.13 pF on VSUM, about 26 mV (2.6%) is left on C against the 0.5% budgeted, and the rate error at 200 nA becomes about 6.6%.
      - Blocks rate_error.
      - Add a binding OTA budget at ss_hot for recovering Cc and settling to 1 mV within the pulse after a 1 V reset step (about 20 V/us and 8 MHz). Size the tail current and Cc to that budget.
-     - Open: a reset-recovery bench of the OTA at ss_hot, once the OTA is built.
+     - Not built yet. Open in signoff/pending as lif_neuron:spec:rate_error: a reset-recovery bench of the OTA at ss_hot, once the OTA is built.
    * - S2
      - No load is defined for SPIKE, whose driver also switches the reset switches. A driver sized for the switch gates (about 10 fF) passes every row, but 0.6 pF of routing in a user's design stretches the edge to about 30 ns, the whole of phase A. The reset then depends on the routing, and the margin gained by the fix of S1 is lost in use.
      - Degrades rate_error in use.
      - Give a maximum SPIKE load in the port table. Drive SPIKE from its own buffer, apart from the switch gates, and put that load on SPIKE in every neuron bench.
-     - Open: the pulse generator and neuron benches with the stated SPIKE load, once they are built.
+     - Not built yet. Open in signoff/pending as lif_neuron:spec:rate_error: the pulse generator and neuron benches with the stated SPIKE load, once they are built.
+   * - B1
+     - Found by the guard_ring_switch testbench of the primitives. The drain junction of a 2 um / 0.5 um reset switch leaks about 12 pA at 125 C with 2.0 V across it. Both switches put a junction on the summing node, so about 24 pA is taken from a 2 nA input, 1.2% of the rate, and the rate budget has no line for it.
+     - Degrades rate_error at ss_hot and 2 nA.
+     - Count junction leakage on VSUM as a line of the rate budget, and keep the switch drains small.
+     - Partly: the row switch_leakage of signoff/primitives.toml holds the switch's leakage to at most 20 pA at every corner (12.1 pA at ss_hot). Open in signoff/pending as lif_neuron:spec:rate_error: neuron_rate at ss_hot and 2 nA.

@@ -74,9 +74,9 @@ def test_xschem_netlist():
     }
 
 
-@pytest.mark.skipif(not FRESH.is_file(), reason="build/netlist has no test_current_mirror.spice")
 def test_copy_matches_fresh_netlist():
     print("comparing the copy with", FRESH)
+    assert FRESH.is_file(), f"{FRESH} is missing: run make netlists first"
     assert read_netlist(FRESH).subckts == read_netlist(CASE).subckts
 
 
