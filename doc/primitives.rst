@@ -144,7 +144,7 @@ Each test cell is covered by the thick-oxide marker, holds its devices inside a 
      - an NMOS of 2 um / 0.5 um (the reset-switch candidate) in the ptap ring, and a PMOS of 4 um / 0.5 um in an nwell ring
    * - test_current_mirror
      - VDD, VSS, NIN, NOUT, PIN, POUT
-     - NMOS and PMOS 1:2 mirrors of 2 um / 2 um fingers, two reference and four output fingers and a dummy at each end
+     - an NMOS 1:2 mirror of 2 um / 2 um fingers and a PMOS 1:2 mirror of 2 um / 6 um fingers in an nwell ring, each with two reference and four output fingers and a dummy at each end
    * - test_differential_pair
      - VDD, VSS, INA, INB, OUTA, OUTB, TAIL
      - a PMOS pair of four 4 um / 4 um fingers a side (64 um2 each side) in an nwell ring
@@ -169,3 +169,920 @@ Each test cell is covered by the thick-oxide marker, holds its devices inside a 
    test_mim_array: group A strapped up to its bus, group B down to its bus.
 
 To render a picture again, run ``klayout -zz -r doc/render.py -rd gds=build/gds/CELL.gds -rd png=doc/img/CELL.png``.
+
+Hand calculations and results
+-----------------------------
+
+Each test cell is measured by one testbench in benches/, and each of its binding rows in signoff/primitives.toml is a hand figure of this section with a stated allowance. The hand figures are worked from the PDK's model files under ``$PDK_ROOT/sky130A/libs.tech/combined/`` and, where the drawn layout matters, from the netlist that ``signoff extract signoff/primitives.toml`` writes. They were first written before the testbenches were run. The PMOS mirror figures and the pair's transconductance were worked again in BSIM4.5's own form after the first runs, as recorded in their sections, and the simulated figures are set beside the hand figures in the results of each section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Cell
+     - Figures
+   * - benches/guard_ring_switch.sp
+     - test_guard_ring
+     - ron_n_kohm, ron_p_kohm, ioff_n_pa
+   * - benches/mirror_ratio.sp
+     - test_current_mirror
+     - n_ratio, p_ratio, n_error_pct, p_error_pct, n_error_mid_pct, p_error_mid_pct, n_vgs_v, p_vsg_v
+   * - benches/pair_offset.sp
+     - test_differential_pair
+     - offset_mv, gm_ua_per_v, vsg_v
+   * - benches/mim_match.sp
+     - test_mim_array
+     - cap_a_ff, cap_b_ff, mismatch_pct
+
+You can run any testbench alone with ``signoff sim signoff/primitives.toml BENCH``. Add ``--schematic`` to simulate the xschem netlists in place of the extracted layouts, ``--corner tt`` to pick a corner, and ``--samples 40`` to set the number of mismatch samples.
+
+PDK facts
+~~~~~~~~~
+
+The thick-oxide devices are BSIM4 models (version 4.5) binned in length and width. Every hand figure takes the parameters of the bin that holds the drawn size, with the length and width terms of the binning applied (binunit = 2, so Leff and Weff are in metres). The parameters are given at 30 C (tnom).
+
+.. list-table:: Model bins and binned parameters at tt
+   :header-rows: 1
+
+   * - Device
+     - Finger
+     - Bin
+     - Leff, Weff (um)
+     - abs(VTH0) (V)
+     - U0 (cm2/Vs)
+     - TOXE (nm)
+     - Slope factor n
+   * - nfet_g5v0d10v5
+     - 2 x 0.5
+     - nhv_model.42
+     - 0.347, 1.957
+     - 0.812
+     - 467
+     - 11.6
+     - 1.13
+   * - nfet_g5v0d10v5
+     - 2 x 2
+     - nhv_model.38
+     - 1.847, 1.957
+     - 0.798
+     - 410
+     - 11.6
+     - 1.14
+   * - pfet_g5v0d10v5
+     - 4 x 0.5
+     - phv_model.28
+     - 0.409, 3.975
+     - 0.999
+     - 198
+     - 11.75
+     - 1.75
+   * - pfet_g5v0d10v5
+     - 2 x 6
+     - phv_model.30
+     - 5.909, 1.975
+     - 0.978
+     - 196
+     - 11.75
+     - 1.77
+   * - pfet_g5v0d10v5
+     - 4 x 4
+     - phv_model.23
+     - 3.909, 3.975
+     - 0.993
+     - 211
+     - 11.75
+     - 1.78
+
+The slope factor is BSIM4's n = 1 + NFACTOR (eps_Si/Xdep)/Cox + CIT/Cox at zero body bias, with NDEP = 1.7e17 cm-3. The NFET's negative CIT (-8e-4 F/m2) makes its n close to 1.1, which is lower than the body-effect figure of about 1.45 that K1 alone would give.
+
+The process corners move only DELVTO and the drawn-to-effective offsets, because the corner lines for mobility, saturation velocity and oxide thickness are commented out in the device subcircuits. DELVTO is the corner's sw_vth0 times a size factor written in the subcircuit, (0.10 x 8/l + 0.90)(0.045 x 7/w + 0.955)(1.0007 - 0.0007 x 56/(l w)) for the NFET and (0.011 x 8/l + 0.989)(1.012 - 0.012 x 7/w)(0.997 + 0.003 x 56/(w l)) for the PFET. The factor is 2.67 for the 2 x 0.5 um NFET, so a corner shift of 20 mV becomes 53 mV there, and 0.984 for the 2 x 6 um PFET.
+
+.. list-table:: Corner shifts of the thick-oxide devices
+   :header-rows: 1
+
+   * - Process
+     - NFET sw_vth0
+     - PFET sw_vth0
+     - sw_polycd (Leff)
+     - sw_activecd (Weff)
+   * - tt
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ss
+     - +20 mV
+     - -40 mV
+     - +5.5 nm (Leff +11 nm)
+     - +22.5 nm (Weff -45 nm)
+   * - ff
+     - -20 mV
+     - +40 mV
+     - -5.5 nm
+     - -22.5 nm
+   * - sf
+     - -45 mV
+     - -80 mV
+     - 0
+     - 0
+   * - fs
+     - +45 mV
+     - +80 mV
+     - 0
+     - 0
+
+A negative PFET shift makes VTH0 more negative, so the PFET is slow at ss and sf. Note that the NFET shift at sf is negative, so for these thick-oxide devices the PDK's sf corner holds a fast NFET and a slow PFET, and fs the reverse.
+
+Temperature lowers the threshold by (KT1 + KT2 Vbs)(T/Tnom - 1), with a binned KT1 of -0.35 V (2 x 0.5 um NFET) and -0.57 to -0.60 V (PFETs), so by about 0.10 V and 0.18 V at 125 C. Mobility falls as (T/Tnom)^UTE with a binned UTE of -1.27 to -1.56, a factor of 0.65 to 0.71 at 125 C.
+
+Mismatch
+^^^^^^^^
+
+The mismatch sections (tt_mm) add AGAUSS(0, 1, 1) x sw_mm_vth0 / sqrt(l w mult) to DELVTO, with sw_mm_vth0 = 8.2e-3 V um for nfet_g5v0d10v5 and 1.2e-2 V um for pfet_g5v0d10v5. These are the 8.2 mV um and 12 mV um of the architecture. Only the threshold varies, so the current mismatch of a pair of devices is the threshold mismatch times the current's sensitivity to the threshold, which is gm/I plus a small mobility term. The capacitance of one MIM instance is multiplied by 1 + AGAUSS x 4.7e-3 / sqrt(wc lc mult), with wc and lc the plate sides plus sw_cap_mim_dw in um.
+
+Each instance line draws one number. The xschem netlists are written with ``top_is_subckt`` set, so every MOS group is one line that carries ``mult`` and ``m`` equal to its number of fingers, and its single number has the sigma of the whole group, sw_mm_vth0 / sqrt(l w fingers). The netlist that ``signoff extract`` writes has one line for each drawn finger (for example eight lines of ``w=4 l=4`` for the pair's two sides), and the fingers of a group average to the same sigma. For MOS devices the schematic and the extracted netlist therefore have the same sigma, although they draw different samples.
+
+The MIM array is the exception. The kit's cap_mim_m3_1 xschem symbol writes ``MF`` and ``m`` but no ``mult``, so a group of units is one draw with the sigma of a single unit, and the schematic's MIM mismatch is sqrt(units) too large (sqrt(8) for test_mim_array). The extracted netlist has one line per unit, and the rows are judged on it.
+
+A sigma estimated from 40 samples has a relative standard error of 1/sqrt(2 x 39) = 11.3%. The sigma limits allow about 2.5 standard errors (28%) or more above the hand figure, so that a design that meets its hand figure fails on fewer than one draw in a hundred.
+
+Simulation runs
+~~~~~~~~~~~~~~~
+
+The figures of the results tables come from these runs on the layouts in build/gds and the netlists in build/netlist. The option ``-j 3`` only sets the cores used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlists
+   * - E1
+     - ``signoff run signoff/primitives.toml -j 3``
+     - extracted, five corners and 40 mismatch samples at tt (SIGNOFF PASS, 16 of 16 spec items met)
+   * - S1
+     - ``signoff sim signoff/primitives.toml mirror_ratio pair_offset mim_match --schematic -j 3``
+     - xschem, five corners and the rows' 40 mismatch samples at tt
+   * - S2
+     - ``signoff sim signoff/primitives.toml mirror_ratio pair_offset mim_match --schematic --samples 40 -j 3``
+     - xschem, five corners and 40 mismatch samples at tt
+   * - S3
+     - ``signoff sim signoff/primitives.toml pair_offset --schematic --corner tt --samples 200 -j 3``
+     - xschem, 200 mismatch samples at tt
+   * - S4
+     - ``signoff sim signoff/primitives.toml guard_ring_switch --schematic -j 3``
+     - xschem, five corners
+
+S1 runs the 40 samples that the sigma rows ask for, so S1 and S2 printed the same figures. Both exit 1, because the row mim_mismatch_sigma is missed on the schematic for the reason given in Mismatch. The corner figures of S1 and E1 agree to within 0.1% for the mirrors and the pair. The MIM figures differ by the extracted wiring. The on-resistances of S4 equal those of E1, because the primitive schematics set nrd and nrs to the kit's default of 0.14/W squares, which is what the extracted netlist leaves them at.
+
+test_guard_ring
+~~~~~~~~~~~~~~~
+
+The NMOS (2 um / 0.5 um, body VSS) is the candidate for the neuron's reset switches, and the PMOS (4 um / 0.5 um, body VDD through its n-well ring) is the same device class in an n-well ring.
+
+.. list-table:: Bias of benches/guard_ring_switch.sp
+   :header-rows: 1
+
+   * - Figure
+     - Gate
+     - Source
+     - Drain
+     - Measured
+   * - ron_n_kohm
+     - VDD
+     - 1.0 V (VREF)
+     - 1.01 V
+     - 10 mV over the drain current, in kOhm
+   * - ron_p_kohm
+     - 0 V
+     - 2.0 V
+     - 1.99 V
+     - 10 mV over the drain current, in kOhm
+   * - ioff_n_pa
+     - 0 V
+     - 1.0 V
+     - 2.0 V (VTHR)
+     - current into the NMOS drain, in pA
+
+On-resistance
+^^^^^^^^^^^^^
+
+At 10 mV the device is deep in triode, so
+
+    Ron = Leff / (Weff ueff Cox (VGS - VT)) + Rds + Rext
+
+The threshold takes BSIM4's body effect, K1 (sqrt(phis + VSB) - sqrt(phis)) + K2 VSB with phis = 0.82 V, the temperature term above and DELVTO. The PFET adds its short-channel term -DVT0 theta (Vbi - phis), about -0.15 V at L = 0.5 um. The mobility is U0 (T/Tnom)^UTE / (1 + (UA + UC Vbs) E + UB E^2) with E = ((VGS - VT) + 2 VT)/TOXE (mobmod = 0). Rds = RDSW (1/(1 + PRWG (VGS - VT)) + PRWB (sqrt(phis + VSB) - sqrt(phis))) / Weff[um] is the bias-dependent resistance of rdsmod = 0, and Rext = 2 (0.14/w) RSH is the diffusion resistance that the subcircuit sets through its default nrd and nrs (RSH = 89.1/w + 443.5 Ohm for the NFET and 361/w + 1489 Ohm for the PFET).
+
+.. list-table:: Hand figures of the NMOS switch (gate at VDD, source at 1.0 V)
+   :header-rows: 1
+
+   * - Corner
+     - VT (V)
+     - VGS - VT (V)
+     - ueff (cm2/Vs)
+     - Channel (kOhm)
+     - Rds + Rext (kOhm)
+     - Ron (kOhm)
+   * - tt
+     - 1.047
+     - 1.25
+     - 407
+     - 1.17
+     - 0.43
+     - 1.60
+   * - ss_hot
+     - 1.001
+     - 1.00
+     - 253
+     - 2.49
+     - 0.44
+     - 2.93
+   * - ff_cold
+     - 1.058
+     - 1.54
+     - 618
+     - 0.59
+     - 0.41
+     - 1.01
+   * - sf
+     - 0.927
+     - 1.37
+     - 412
+     - 1.05
+     - 0.43
+     - 1.48
+   * - fs
+     - 1.168
+     - 1.13
+     - 402
+     - 1.31
+     - 0.43
+     - 1.74
+
+At ss_hot the threshold is 1.00 V with 0.24 V of body effect, so VGS - VT is 1.00 V, above the 0.9 V of the architecture's headroom table.
+
+.. list-table:: Hand figures of the PMOS (gate at 0 V, source at 2.0 V, body at VDD)
+   :header-rows: 1
+
+   * - Corner
+     - VSB (V)
+     - abs(VT) (V)
+     - VSG - abs(VT) (V)
+     - ueff (cm2/Vs)
+     - Ron (kOhm)
+   * - tt
+     - 1.3
+     - 1.228
+     - 0.77
+     - 118
+     - 4.15
+   * - ss_hot
+     - 1.0
+     - 1.034
+     - 0.97
+     - 81
+     - 4.98
+   * - ff_cold
+     - 1.6
+     - 1.350
+     - 0.65
+     - 168
+     - 3.40
+   * - sf
+     - 1.3
+     - 1.327
+     - 0.67
+     - 117
+     - 4.77
+   * - fs
+     - 1.3
+     - 1.128
+     - 0.87
+     - 120
+     - 3.66
+
+The PFET's mobility is degraded by a large UA (2.4e-9 m/V), so ueff is 0.6 of U0, and its overdrive is small because the source sits 1.3 V below its body at tt. The PMOS therefore has 2.6 times the NMOS's resistance at tt for twice its width.
+
+Off leakage
+^^^^^^^^^^^
+
+With the gate at 0 V and the source at 1.0 V, the channel is 2 V below threshold and contributes nothing measurable, and GIDL at 1.2 V (VDS - VGS - EGIDL) is below 1e-25 A. The drain current is the drain junction's reverse saturation current, JSS AD + JSWS (PD - Weff) (permod = 1), with JSS = 3.75e-4 A/m2 and JSWS = 5.84e-11 A/m at 30 C, scaled by exp((Eg(Tnom)/vt(Tnom) - Eg(T)/vt(T) + XTIS ln(T/Tnom))/NJS) with XTIS = 0.76 and NJS = 1.077. That factor is 3.3e4 at 125 C. The drain is AD = 0.58 um2 and PD = 4.58 um on both netlists, so the leakage is 7.2 pA (area) plus 5.0 pA (sidewall), 12.1 pA at ss_hot, and 2.4e-4 pA at 27 C. The testbench sets gmin to 1e-15 S because ngspice adds gmin across every junction, which at the default 1e-12 S would read 2 pA at 2 V. The 2 fA that gmin carries at 2 V is the larger part of the figure below 1 pA.
+
+Limits
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Hand figure (worst corner)
+     - Limit
+     - Allowance
+   * - switch_ron
+     - guard_ring_switch.ron_n_kohm
+     - 2.93 kOhm (ss_hot)
+     - at most 4.29 kOhm
+     - 46%, the margin to the reset budget
+   * - pmos_ron
+     - guard_ring_switch.ron_p_kohm
+     - 4.98 kOhm (ss_hot)
+     - at most 6.7 kOhm
+     - 35%
+   * - switch_leakage
+     - guard_ring_switch.ioff_n_pa
+     - 12.1 pA (ss_hot)
+     - at most 20 pA
+     - 65%
+
+The NMOS limit is the neuron's reset budget. Phase A lasts 30 ns and Ron C must be at most a seventh of it with C = 1 pF, so Ron is at most 4.29 kOhm at ss_hot, and the same bound holds at every corner. The 35% of the PMOS covers the error of a threshold built from seven terms (each 50 mV of threshold error is 7% of Ron at ss_hot) and of the mobility degradation. The leakage limit is 1% of the neuron's smallest input current (2 nA), because both switches put a junction on the summing node. The 65% above the hand figure covers a larger drain drawn later and the spread of the junction's temperature law.
+
+Comparison with the hand figures
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The simulated ron_n_kohm must lie within 30% of the hand figure at every corner. A drain current taken with the wrong sign gives a negative resistance, and a switch of half or twice its width moves Ron by close to a factor of 2, so either would be seen.
+
+Results
+^^^^^^^
+
+.. list-table:: test_guard_ring, hand figures against runs E1 and S4
+   :header-rows: 1
+
+   * - Corner
+     - ron_n_kohm hand
+     - ron_n_kohm E1, S4
+     - ron_p_kohm hand
+     - ron_p_kohm E1, S4
+     - ioff_n_pa hand
+     - ioff_n_pa E1, S4
+   * - tt
+     - 1.60
+     - 1.678, 1.678
+     - 4.15
+     - 4.335, 4.335
+     - 0.0022
+     - 0.0022, 0.0022
+   * - ss_hot
+     - 2.93
+     - 3.093, 3.093
+     - 4.98
+     - 5.031, 5.031
+     - 12.1
+     - 12.12, 12.12
+   * - ff_cold
+     - 1.01
+     - 1.059, 1.059
+     - 3.40
+     - 3.696, 3.696
+     - 0.002
+     - 0.0020, 0.0020
+   * - sf
+     - 1.48
+     - 1.550, 1.550
+     - 4.77
+     - 5.007, 5.007
+     - 0.0022
+     - 0.0022, 0.0022
+   * - fs
+     - 1.74
+     - 1.834, 1.834
+     - 3.66
+     - 3.819, 3.819
+     - 0.0022
+     - 0.0022, 0.0022
+
+Every ron_n_kohm lies 5% to 6% above its hand figure on both netlists, inside the 30% of the comparison, and all three rows are met at every corner on both netlists.
+
+test_current_mirror
+~~~~~~~~~~~~~~~~~~~
+
+The NMOS mirror has 2 um / 2 um fingers and the PMOS mirror 2 um / 6 um fingers, each with two reference and four output fingers. Both 1:2 mirrors are fed 1 uA into the diode. The output is held by a controlled source at the diode's own voltage, so both devices see the same VDS, and then at the fixed voltage VDD/2. The testbench steps a selector source from 0 to 1 to switch between the two, and prints
+
+    n_ratio = I(NOUT) / I(NIN),  n_error_pct = 100 (n_ratio / 2 - 1)
+
+and the same for the PMOS, with n_error_mid_pct and p_error_mid_pct at VDD/2.
+
+Systematic error
+^^^^^^^^^^^^^^^^
+
+With equal VDS, equal size and no mismatch the output is exactly twice the input, so the hand error is 0 at every corner, and the ratio is 2.000. The drain junctions add at most 50 pA at 125 C against 2 uA, which is 0.003%.
+
+Operating point and output at VDD/2
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each reference finger carries 0.5 uA. The NMOS diode voltage is the EKV interpolation, with the specific current Ispec = 2 n ueff Cox (W/L) UT^2, the inversion coefficient IC = I / Ispec and VGS = VT + 2 n UT ln(exp(sqrt(IC)) - 1).
+
+For the PMOS the EKV interpolation with the subthreshold slope factor is a poor guide, because the PFET's n (1.77) is far from its bulk-charge factor Abulk (1.33), and BSIM4 divides the strong-inversion current by Abulk and not by n. The PMOS figures therefore take BSIM4's strong-inversion current,
+
+    I = ueff Cox (Weff/Leff) Vgsteff (Vgsteff + 2 vt) / (2 Abulk)
+
+with ueff = U0 (T/Tnom)^UTE / (1 + UA E + UB E^2) and E = (Vgsteff + 2 abs(VT))/TOXE, solved for Vgsteff. The threshold is abs(VT) = abs(VTH0) - DELVTO + K3 TOXE phis/Weff + KT1 (T/Tnom - 1), with the narrow-width term at -11 mV and KT1 = -0.573 V for this bin. VSG is taken as abs(VT) + Vgsteff. BSIM4's smoothing function puts Vgsteff slightly below VSG - abs(VT), so this VSG reads up to 2% low.
+
+At VDD/2 the output VDS exceeds the diode's, and the output current rises through DIBL and channel-length modulation. In the BSIM4.5 code that ngspice runs for these models, the current above Vdsat is
+
+    Ids = Idsat (1 + (VDS - Vdsat)/VADIBL) (1 + ln(1 + Cclm (VDS - Vdsat)/VAsat) / Cclm)
+
+    Vdsat = EsatL Vgst2 / (Abulk EsatL + Vgst2),  Vgst2 = Vgsteff + 2 vt,  EsatL = 2 VSAT Leff / ueff
+
+    VAsat = (EsatL + Vdsat) / (2/A2 - 1),  VADIBL = P Vgst2^2 / ((Vgst2 + Abulk Vdsat) thetaRout)
+
+    Cclm = F P (Leff + Vdsat/Esat) / (PCLM litl),  P = 1 + PVAG Vgsteff/EsatL,  F = 1 / (1 + FPROUT sqrt(Leff)/Vgst2)
+
+with litl = sqrt(3 XJ TOXE) = 72.7 nm. A1 = 0 in both devices, so the saturation factor is A2 (0.66 for the NFET and 0.5 for the PFET) and VAsat is a third of EsatL + Vdsat for the PFET. The PFET has PVAG = 0 and FPROUT = 0, so P = F = 1, and at L = 6 um its thetaRout is PDIBLC2 = 2.48e-3 after binning, with PCLM = 0.338. The error at VDD/2 is the ratio of these factors at VDD/2 and at the diode voltage, less 1. Impact ionization and SCBE add less than 1e-4% here.
+
+.. list-table:: Hand figures of the PMOS mirror (phv_model.30, 0.5 uA a finger)
+   :header-rows: 1
+
+   * - Corner
+     - abs(VT) (V)
+     - Vgsteff (V)
+     - VSG (V)
+     - ueff (cm2/Vs)
+     - VAsat (V)
+     - VADIBL (V)
+     - Error at VDD/2
+   * - tt
+     - 0.972
+     - 0.294
+     - 1.266
+     - 134
+     - 47
+     - 70
+     - +0.66%
+   * - ss_hot
+     - 0.826
+     - 0.356
+     - 1.182
+     - 92
+     - 23
+     - 86
+     - +0.49%
+   * - ff_cold
+     - 1.060
+     - 0.245
+     - 1.305
+     - 190
+     - 48
+     - 58
+     - +0.97%
+   * - sf
+     - 1.051
+     - 0.297
+     - 1.348
+     - 131
+     - 48
+     - 71
+     - +0.51%
+   * - fs
+     - 0.894
+     - 0.290
+     - 1.183
+     - 137
+     - 46
+     - 69
+     - +0.81%
+
+DIBL gives about four fifths of the PMOS error and channel-length modulation the rest (0.54% and 0.11% at tt).
+
+.. list-table:: Hand figures of the NMOS mirror (nhv_model.38, 0.5 uA a finger)
+   :header-rows: 1
+
+   * - Corner
+     - IC
+     - VGS (V)
+     - Error at VDD/2
+   * - tt
+     - 2.5
+     - 0.883
+     - +2.36%
+   * - ss_hot
+     - 2.3
+     - 0.811
+     - +2.13%
+   * - ff_cold
+     - 2.7
+     - 0.922
+     - +2.69%
+   * - sf
+     - 2.5
+     - 0.819
+     - +2.64%
+   * - fs
+     - 2.6
+     - 0.948
+     - +2.10%
+
+The NMOS errors take the same expressions with the NFET's own parameters, and come mostly from channel-length modulation, because its VADIBL is above 250 V. The error is positive at every corner because the output always sits at a larger VDS than the diode (for the PMOS, a larger VSD).
+
+Mismatch
+^^^^^^^^
+
+The ratio error of one sample is S (VT,ref - VT,out), where S is the current's sensitivity to the threshold. For the PMOS, S = gm/I + 2 (UA + 2 UB E)/(TOXE (1 + UA E + UB E^2)), because the threshold enters E twice, and gm/I = 1/Vgsteff + 1/(Vgsteff + 2 vt) - (UA + 2 UB E)/(TOXE (1 + UA E + UB E^2)). At tt this gives gm/I = 6.16 /V and S = 6.45 /V. For the NMOS, S is the EKV figure gm/I = 2 / (n UT (1 + sqrt(1 + 4 IC))) = 15.7 /V. A 2 x 2 um NMOS finger has a threshold sigma of 8.2/2 = 4.1 mV, and a 2 x 6 um PMOS finger 12/sqrt(12) = 3.46 mV. The schematic and the extracted netlist have the same sigma (see Mismatch in PDK facts).
+
+.. list-table:: Sigma of the ratio error at tt
+   :header-rows: 1
+
+   * - Mirror
+     - Reference (2 fingers), output (4 fingers), difference
+     - S (/V)
+     - Sigma
+   * - NMOS
+     - 2.90 mV, 2.05 mV, 3.55 mV
+     - 15.7
+     - 5.6%
+   * - PMOS
+     - 2.45 mV, 1.73 mV, 3.00 mV
+     - 6.45
+     - 1.93%
+
+Limits
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Hand figure
+     - Limit
+     - Allowance
+   * - nmos_mirror_error
+     - mirror_ratio.n_error_pct
+     - 0
+     - -0.2% to +0.2%
+     - solver tolerance and junction leakage
+   * - pmos_mirror_error
+     - mirror_ratio.p_error_pct
+     - 0
+     - -0.2% to +0.2%
+     - as above
+   * - nmos_mirror_error_mid
+     - mirror_ratio.n_error_mid_pct
+     - +2.10% to +2.69%
+     - 0 to 5.5%
+     - 2.0 times the worst corner
+   * - pmos_mirror_error_mid
+     - mirror_ratio.p_error_mid_pct
+     - +0.49% to +0.97%
+     - 0 to 2.3%
+     - 2.4 times the worst corner
+   * - nmos_mirror_sigma
+     - sigma of mirror_ratio.n_error_pct, 40 samples
+     - 5.6%
+     - at most 8.4%
+     - 50%
+   * - pmos_mirror_sigma
+     - sigma of mirror_ratio.p_error_pct, 40 samples
+     - 1.93%
+     - at most 6.6%
+     - 3.4 times
+
+The matched rows catch a wrong finger count or a swapped pin, each of which moves the ratio by 25% or more, and the 0.2% allows the DC solver's tolerance (the testbench sets reltol to 1e-6). The rows at VDD/2 were set at 2.5 times the worst corner of the first hand figures (+2.21% for the NMOS and +0.93% for the PMOS at L = 2 um), and their lower bound of 0 holds the sign. The sigma rows were set at 1.5 times the first hand figures, 28% for 40 samples and a further 20% for gm/I (1.28 x 1.2 = 1.5).
+
+Comparison with the hand figures
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The simulated n_ratio and p_ratio must lie within 2% of 2.000 at every corner. A swapped reference and output gives 0.5, a doubled reference gives 1.0, and a current read with the wrong sign gives -2.0. The diode voltages n_vgs_v and p_vsg_v must lie within 10% of the hand figures above, which confirms that the reference current is 1 uA and not a multiple of it. The errors at VDD/2, n_error_mid_pct and p_error_mid_pct, must be positive and lie within 30% of the hand figures at every corner, so that a factor of 2 in the output resistance or a turned sign would be seen.
+
+Results
+^^^^^^^
+
+.. list-table:: test_current_mirror, corner figures of run E1 (hand figures in parentheses)
+   :header-rows: 1
+
+   * - Corner
+     - n_ratio, p_ratio
+     - n_vgs_v
+     - p_vsg_v
+     - n_error_mid_pct
+     - p_error_mid_pct
+   * - tt
+     - 2.000, 2.000
+     - 0.866 (0.883)
+     - 1.274 (1.266)
+     - 2.56 (2.36)
+     - 0.648 (0.66)
+   * - ss_hot
+     - 2.000, 2.000
+     - 0.789 (0.811)
+     - 1.204 (1.182)
+     - 2.39 (2.13)
+     - 0.455 (0.49)
+   * - ff_cold
+     - 2.000, 2.000
+     - 0.909 (0.922)
+     - 1.307 (1.305)
+     - 2.87 (2.69)
+     - 0.977 (0.97)
+   * - sf
+     - 2.000, 2.000
+     - 0.802 (0.819)
+     - 1.356 (1.348)
+     - 2.87 (2.64)
+     - 0.498 (0.51)
+   * - fs
+     - 2.000, 2.000
+     - 0.931 (0.948)
+     - 1.192 (1.183)
+     - 2.27 (2.10)
+     - 0.803 (0.81)
+
+n_error_pct and p_error_pct are below 1e-9% at every corner on both netlists, and S1 gives the figures of E1 to within 0.1%. The ratios equal the hand figure of 2.000, the diode voltages lie within 3% of theirs, and the errors at VDD/2 lie within 13% of theirs with the right sign, so the comparison holds.
+
+.. list-table:: test_current_mirror, sigma of the ratio error over 40 samples at tt
+   :header-rows: 1
+
+   * - Mirror
+     - Hand
+     - E1 (extracted)
+     - S1, S2 (schematic)
+     - Limit
+   * - NMOS
+     - 5.6%
+     - 5.84%
+     - 5.95%
+     - 8.4%
+   * - PMOS
+     - 1.93%
+     - 1.81%
+     - 1.60%
+     - 6.6%
+
+All six rows are met in E1. The PMOS schematic sigma lies 17% below the hand figure, 1.5 standard errors of a 40-sample estimate.
+
+First drawing of the PMOS mirror
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The PMOS mirror was first drawn with 2 um / 2 um fingers, like the NMOS, and its rows were written from hand figures for that size (an error at VDD/2 of +0.61% to +0.93% and a sigma of 4.4%). In ``signoff run signoff/primitives.toml --only spec -j 3`` on that layout, pmos_mirror_error_mid read 2.51% to 4.66% against at most 2.3%, and pmos_mirror_sigma read 6.69% against at most 6.6%. Both misses came from the hand calculation. It took BSIM3's form of the DIBL term with the saturation factor as 1, while BSIM4.5 takes A2 = 0.5 for this PFET, and at L = 2 um (phv_model.31, thetaRout = 3.2e-3) that puts VADIBL between 25 V and 39 V across the corners and the error at VDD/2 between 2.3% and 3.6%. Its EKV interpolation also understated the PFET's gm/I by about 30% (8.2 /V by hand in the pair against 11.0 /V from gm_ua_per_v in run E1), which put the sigma near 6.2% rather than 4.4%.
+
+The limits stayed as first written. The PMOS mirror was redrawn with 2 um / 6 um fingers, which places it inside the 4 to 8 um bin rather than on the 2 um bin edge. The longer channel raises the output resistance, and the larger gate area lowers the threshold mismatch. The NMOS mirror stays at 2 um / 2 um.
+
+test_differential_pair
+~~~~~~~~~~~~~~~~~~~~~~
+
+The PMOS pair has four 4 x 4 um fingers a side (64 um2 each side) with its body at VDD. A 4 uA tail current is fed from VDD into TAIL, INB is held at 1.0 V (the OTA's VREF), and both drains are held at 0.5 V, so each side carries 2 uA at VSD near 1.9 V. The testbench sweeps INA from 0.95 V to 1.05 V in 0.1 mV steps and prints
+
+    offset_mv = 1000 (V(INA) - V(INB)) where I(OUTA) = I(OUTB),  gm_ua_per_v = d(I(OUTA) - I(OUTB))/dV(INA) at that point
+
+Hand figures
+^^^^^^^^^^^^
+
+The two sides are identical, so the hand offset is 0 at every corner. Because the PDK varies only the threshold, the offset of one sample is close to the difference of the two sides' thresholds, so its sigma needs no transconductance. A finger has 12/4 = 3.0 mV, a side of four fingers 1.5 mV, and the pair sqrt(2) x 1.5 = 2.12 mV, on the schematic and on the extracted netlist alike.
+
+Raising INA lowers the current of side A and raises that of side B by the same amount, so the slope of I(OUTA) - I(OUTB) is -gm of one side. The figures below take BSIM4's strong-inversion current and gm/I, as for the PMOS mirror, with 2 uA a side (0.5 uA a finger), phv_model.23 and the body effect of the source below VDD.
+
+.. list-table:: Hand figures of the pair at 2 uA a side
+   :header-rows: 1
+
+   * - Corner
+     - VSB (V)
+     - abs(VT) (V)
+     - Vgsteff (V)
+     - VSG (V)
+     - gm/I (/V)
+     - gm_ua_per_v
+   * - tt
+     - 0.89
+     - 1.254
+     - 0.151
+     - 1.405
+     - 11.4
+     - -22.8
+   * - ss_hot
+     - 0.74
+     - 1.075
+     - 0.181
+     - 1.256
+     - 9.4
+     - -18.8
+   * - ff_cold
+     - 1.09
+     - 1.383
+     - 0.128
+     - 1.511
+     - 13.6
+     - -27.3
+   * - sf
+     - 0.83
+     - 1.318
+     - 0.153
+     - 1.471
+     - 11.3
+     - -22.5
+   * - fs
+     - 0.96
+     - 1.190
+     - 0.149
+     - 1.339
+     - 11.5
+     - -23.0
+
+The gm figures first written here came from the EKV interpolation with the PFET's slope factor (n = 1.55), -13.2 to -20.1 uA/V, and lay 27% to 42% below the simulation, outside the 30% of the comparison at four corners. The figures above replace them. The tail sits at 1.0 V + VSG, which is 2.26 V at ss_hot and leaves 0.74 V for the tail current source at VDD = 3.0 V.
+
+Limits
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Hand figure
+     - Limit
+     - Allowance
+   * - pair_offset
+     - pair_offset.offset_mv
+     - 0
+     - -0.2 mV to +0.2 mV
+     - a tenth of the random sigma
+   * - pair_offset_sigma
+     - sigma of pair_offset.offset_mv, 40 samples
+     - 2.12 mV
+     - at most 2.7 mV
+     - 28%
+
+A missing finger on one side unbalances the currents by 25%, which is an offset of 0.25/(gm/I), about 22 mV, so the systematic row catches any asymmetry of the drawn pair. The OTA's own budget of 2.5 mV holds the pair together with its mirror load and is checked by the neuron's testbenches.
+
+Comparison with the hand figures
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The simulated gm_ua_per_v must be negative and lie within 30% of the hand figure at every corner. Swapped drains or gates turn its sign, and a factor of 2 in the tail current or in the width moves it by 40% or more.
+
+Results
+^^^^^^^
+
+.. list-table:: test_differential_pair, corner figures of run E1 (hand figures in parentheses)
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv
+     - gm_ua_per_v
+     - vsg_v
+   * - tt
+     - 0
+     - -21.99 (-22.8)
+     - 1.407 (1.405)
+   * - ss_hot
+     - 0
+     - -18.76 (-18.8)
+     - 1.271 (1.256)
+   * - ff_cold
+     - 0
+     - -25.50 (-27.3)
+     - 1.508 (1.511)
+   * - sf
+     - 0
+     - -21.82 (-22.5)
+     - 1.473 (1.471)
+   * - fs
+     - 0
+     - -22.16 (-23.0)
+     - 1.341 (1.339)
+
+S1 gives the figures of E1 to within 0.1%. The slope has the hand figure's sign at every corner and its size lies 0% to 7% below the hand figure, inside the 30% of the comparison, and the source-gate voltages lie within 1.2% of the hand figures.
+
+.. list-table:: test_differential_pair, sigma of offset_mv at tt
+   :header-rows: 1
+
+   * - Netlist
+     - Hand
+     - Simulated
+     - Run
+   * - extracted, 40 samples
+     - 2.12 mV
+     - 1.81 mV
+     - E1
+   * - schematic, 40 samples
+     - 2.12 mV
+     - 2.59 mV
+     - S1, S2
+   * - schematic, 200 samples
+     - 2.12 mV
+     - 2.34 mV
+     - S3
+
+Both rows are met in E1. The threshold also enters the mobility through UA (mobmod = 0), which adds 0.3 /V to the current's sensitivity against 11.4 /V from gm/I, so the offset of a sample is 1.03 times its threshold difference, or 2.18 mV in sigma. The 200-sample figure is 1.5 standard errors above that, the schematic 40-sample figure 1.7 above and the extracted one 1.5 below. Note that the schematic's 40-sample figure lies 4% below the limit, which is judged on the extracted netlist only.
+
+test_mim_array
+~~~~~~~~~~~~~~
+
+Groups A and B each hold eight 5 x 5 um units of cap_mim_m3_1 on the shared bottom plate BOT. The testbench drives BOT with 1 V of AC at 1 MHz, holds A and B at AC ground through zero-volt sources (all three at VDD/2 for DC), and prints
+
+    cap_a_ff = Im(I(A)) / (2 pi f V),  mismatch_pct = 100 (CA - CB) / ((CA + CB)/2)
+
+The model of one unit is a single capacitor, C = CA (w + dw)(l + dw), with no series resistance and no voltage or temperature coefficient, so the imaginary part of the current is exactly 2 pi f C at any frequency. Capacitance from BOT to the substrate returns through VSS and is not counted in either group.
+
+Hand figures
+^^^^^^^^^^^^
+
+.. list-table:: Hand figures of one group of eight units
+   :header-rows: 1
+
+   * - Corner
+     - Passives
+     - CA (fF/um2)
+     - dw (um)
+     - Unit (fF)
+     - Eight units (fF)
+     - With wiring, A and B (fF)
+     - mismatch_pct
+   * - tt, sf, fs
+     - nominal
+     - 2.00
+     - 0.150
+     - 53.05
+     - 424.4
+     - 461.3, 460.2
+     - +0.236
+   * - ss_hot
+     - high
+     - 2.23
+     - 0.245
+     - 61.35
+     - 490.8
+     - 527.7, 526.6
+     - +0.206
+   * - ff_cold
+     - low
+     - 1.78
+     - 0.055
+     - 45.48
+     - 363.9
+     - 400.8, 399.7
+     - +0.272
+
+The wiring is the capacitance from each group's met4 straps to the met3 bottom plate in the netlist that ``signoff extract signoff/primitives.toml`` writes, 36.92 fF for A and 35.83 fF for B (8.7% of the group). It is the same at every corner, because the extraction is made once. The schematic has no wiring, so its groups are equal and its mismatch is 0.
+
+A unit's relative sigma is 4.7e-3 / 5.15 = 0.091%. On the extracted netlist each unit draws its own number, so a group has 0.091%/sqrt(8) = 0.032% and the difference of two groups 0.046%, diluted to 0.042% by the wiring. On the schematic each group is one draw, so the difference has 0.129%.
+
+Limits
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Hand figure
+     - Limit
+     - Allowance
+   * - mim_cap_a
+     - mim_match.cap_a_ff
+     - 363.9 fF (ff_cold, schematic) to 527.7 fF (ss_hot, extracted)
+     - 356 fF to 545 fF
+     - 2% below, 3% above
+   * - mim_cap_b
+     - mim_match.cap_b_ff
+     - 363.9 fF to 526.6 fF
+     - 356 fF to 545 fF
+     - 2% below, 3% above
+   * - mim_mismatch
+     - mim_match.mismatch_pct
+     - 0 (schematic) to +0.27% (extracted, ff_cold)
+     - -0.5% to +0.5%
+     - 0.23%, about 1 fF more of unmatched strap
+   * - mim_mismatch_sigma
+     - sigma of mim_match.mismatch_pct, 40 samples
+     - 0.042% (extracted)
+     - at most 0.06%
+     - 43%
+
+The 3% above the top figure leaves room for 17 fF more of strap, about 200 um2 of met4 over met3 at 84 aF/um2. A group with one unit missing is 12% low against the other, which the mismatch row catches at every corner. The mismatch limit holds the difference of the two groups' straps to about 2.3 fF.
+
+Comparison with the hand figures
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The simulated cap_a_ff and cap_b_ff must lie within 2% of the hand figures at every corner, on the schematic and on the extracted netlist. A current read with the wrong sign gives a negative capacitance, and a frequency or a pi left out of the conversion moves the figure by a factor of 2 pi or more.
+
+Results
+^^^^^^^
+
+.. list-table:: test_mim_array, hand figures against runs S1 and E1
+   :header-rows: 1
+
+   * - Corner
+     - Hand, schematic (fF)
+     - cap_a_ff, cap_b_ff (S1)
+     - Hand, extracted A, B (fF)
+     - cap_a_ff, cap_b_ff (E1)
+     - mismatch_pct (E1)
+   * - tt, sf, fs
+     - 424.4
+     - 424.36, 424.36
+     - 461.3, 460.2
+     - 461.28, 460.19
+     - 0.236
+   * - ss_hot
+     - 490.8
+     - 490.78, 490.78
+     - 527.7, 526.6
+     - 527.70, 526.61
+     - 0.206
+   * - ff_cold
+     - 363.9
+     - 363.88, 363.88
+     - 400.8, 399.7
+     - 400.80, 399.71
+     - 0.272
+
+The sigma of mismatch_pct over 40 samples at tt is 0.0429% on the extracted netlist (E1, hand 0.042%) and 0.121% on the schematic (S1 and S2, hand 0.129%). Every capacitance lies within 0.1% of its hand figure, and all four rows are met in E1. The schematic figure misses mim_mismatch_sigma, as the missing mult predicts (see Mismatch in PDK facts).

@@ -18,8 +18,8 @@ ad="'W*0.29'"
 as="'W*0.29'"
 pd="'2*(W+0.29)'"
 ps="'2*(W+0.29)'"
-nrd="'0.29/W'"
-nrs="'0.29/W'"
+nrd="'0.14/W'"
+nrs="'0.14/W'"
 sa=0
 sb=0
 sd=0
