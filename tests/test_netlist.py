@@ -8,7 +8,6 @@ from dhovel.netlist import NetlistError, number, primitive_sizes, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "test_current_mirror.spice"
-FRESH = ROOT / "build" / "netlist" / "test_current_mirror.spice"
 
 MIRROR = {"W": 2.0, "L": 2.0, "fingers": 2.0, "ratio": 2.0, "dummies": 1.0}
 
@@ -74,10 +73,13 @@ def test_xschem_netlist():
     }
 
 
-def test_copy_matches_fresh_netlist():
-    print("comparing the copy with", FRESH)
-    assert FRESH.is_file(), f"{FRESH} is missing: run make netlists first"
-    assert read_netlist(FRESH).subckts == read_netlist(CASE).subckts
+@pytest.mark.parametrize("cell", ["test_guard_ring", "test_current_mirror", "test_differential_pair", "test_mim_array"])
+def test_copy_matches_fresh_netlist(cell):
+    fresh = ROOT / "build" / "netlist" / f"{cell}.spice"
+    copy = ROOT / "tests" / "cases" / f"{cell}.spice"
+    print("comparing", copy, "with", fresh)
+    assert fresh.is_file(), f"{fresh} is missing: run make netlists first"
+    assert read_netlist(fresh).subckts == read_netlist(copy).subckts
 
 
 # Syntax

@@ -57,6 +57,9 @@ run_xschem() {
 undefined_cells() {
     awk '
         function take(card,    n, i, word) {
+            # Drop quoted and braced values first, since they may hold spaces
+            gsub(/'"'"'[^'"'"']*'"'"'/, "", card)
+            gsub(/\{[^}]*\}/, "", card)
             n = split(tolower(card), word, /[ \t]+/)
             if (word[1] ~ /^\.subckt$/) defined[word[2]] = 1
             if (word[1] !~ /^x/) return
@@ -84,7 +87,7 @@ for cell in "$@"; do
         continue
     fi
 
-    # Write the LVS form, whose top level is a .subckt too
+    # Write the full form, with the top level as a .subckt and mult on every device
     if ! run_xschem "$sheet" "$cell.spice"; then
         fail "xschem failed on $cell"
         continue
