@@ -129,8 +129,8 @@ class Canvas:
                 raise ValueError(f"{self.cell.name}: {area} is too small for {cut} with its enclosures")
             self.cuts(cut, inner)
 
-    def device(self, device: Device, x, y):
-        """Place a Magic-drawn device with its origin at (x, y)."""
+    def device(self, device: Device, x, y, mirror=False):
+        """Place a Magic-drawn device with its origin at (x, y), mirrored about its own y axis if asked."""
         if device.cell not in self._devices:
             source = db.Layout()
             source.read(str(device.gds))
@@ -141,7 +141,8 @@ class Canvas:
                 target.copy_tree(top)
             self._devices[device.cell] = target
         target = self._devices[device.cell]
-        self.cell.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(kit.snap(x), kit.snap(y)))))
+        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(target.cell_index(), db.DTrans(rotation, db.DVector(kit.snap(x), kit.snap(y)))))
         return db.DVector(kit.snap(x), kit.snap(y))
 
     def place(self, block: Block, x, y):

@@ -32,19 +32,28 @@ def current_mirror(layout, name, kind, w, l, fingers, ratio, dummies, nets=None,
 def differential_pair(layout, name, kind, w, l, fingers, dummies, nets=None, cache=magic.DEFAULT_CACHE):
     """A common-centroid ABBA pair with a shared source, dummies at both ends.
 
-    nets maps the pins DA, DB, GA, GB, S and B to the nets of the cell around it.
+    nets maps the pins DA, DB, GA, GB, S and B to the nets of the cell around it. Both sides
+    see the same wiring: every second finger is mirrored, so each drain contact faces its own
+    source on one side and the other drain on the other, the drain rails lie between two source
+    rails, the gate rails between source shields, and the columns of both drains and of both
+    gates are drawn to the same length.
     """
     check_kind(kind)
     check_count("fingers", fingers, 2, 16)
     nets = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "B", **(nets or {})}
     pattern = with_dummies(common_centroid(fingers), dummies)
     row = []
-    for item in pattern:
+    active = 0
+    for index, item in enumerate(pattern):
         if item == "D":
-            row.append(Finger(nets["B"], nets["B"], nets["B"], tie="source"))
+            row.append(Finger(nets["B"], nets["B"], nets["B"], tie="source", flip=index >= len(pattern) / 2))
         else:
-            row.append(Finger(nets["S"], nets["D" + item], nets["G" + item]))
-    below = [nets["S"], nets["DA"], nets["DB"]] + ([nets["B"]] if dummies else [])
-    block = mos_row(layout, name, kind, w, l, row, below, cache=cache)
+            row.append(Finger(nets["S"], nets["D" + item], nets["G" + item], flip=active % 2 == 1))
+            active += 1
+    source = nets["S"]
+    below = [source, nets["DA"], nets["DB"], source] + ([nets["B"]] if dummies and nets["B"] != source else [])
+    above = [source, nets["GA"], source, nets["GB"], source]
+    matched = [(nets["DA"], nets["DB"]), (nets["GA"], nets["GB"])]
+    block = mos_row(layout, name, kind, w, l, row, below, above=above, matched=matched, cache=cache)
     block.pattern = pattern
     return block
