@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review, which worked from the plan alone with nothing simulated, and their fixes are proposals. Row B1 was found by a testbench of the primitives. A row marked open names what will cover it once that part is built.
+This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
 
 .. list-table::
    :header-rows: 1
@@ -63,15 +63,40 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - CI runs ``make build`` before ``make test`` and ``signoff run``, and runs sign-off once on each configuration.
      - .ci/run, which builds every view before the tests and sign-off, on a fresh clone with an empty HOME.
    * - S1
-     - The OTA cannot recover its Miller capacitor within the reset pulse. At firing VMEM is 2.0 V. Phase A pulls it to 1.0 V, and Cc (0.5 pF) drags the second-stage gate down by about 1 V, which turns the NMOS driver off. Only the first stage restores that charge, which takes 0.5 pF x 1 V / 4 uA = 125 ns, longer than the 100 ns pulse. In phase B both nodes rise 0.2 V or more above VREF. With about 0.13 pF on VSUM, about 26 mV (2.6%) is left on C against the 0.5% budgeted, and the rate error at 200 nA becomes about 6.6%.
+     - The OTA cannot recover its Miller capacitor within the reset pulse. At firing VMEM is 2.0 V. Phase A pulls it to 1.0 V, and Cc (0.5 pF) drags the second-stage gate down with it, to about 0.2 V in the plan's study, which turns the NMOS driver off. Only the first stage restores that charge, which takes 0.5 pF x 1 V / 4 uA = 125 ns, longer than the 100 ns pulse. In phase B the 8 uA load lifts VMEM and VSUM, and switch S1 opens with both above VREF, so the summing node's own capacitance (about 0.13 pF) dumps its charge onto the membrane. Worked by hand with a rise of 0.2 V, about 26 mV (2.6%) is left on C and the rate error at 200 nA is about 6.6%. The schematic study of the plan's design review, section Second review: the reset, puts both nodes about 0.5 V above VREF at release and the rate at 200 nA 7.8% slow at tt and 8.6% at ss_hot.
      - Blocks rate_error.
-     - Add a binding OTA budget at ss_hot for recovering Cc and settling to 1 mV within the pulse after a 1 V reset step (about 20 V/us and 8 MHz). Size the tail current and Cc to that budget.
-     - Not built yet. Open in signoff/pending as lif_neuron:spec:rate_error: a reset-recovery bench of the OTA at ss_hot, once the OTA is built.
+     - The equalizing switch S3 is placed across the Miller capacitor alone (from its junction with the nulling resistor to the output) and is closed in phase A with switches S1 and S2, so Cc is discharged while both plates of the membrane are pulled to VREF. The reset runs in two phases, phase A (about 30 ns) with S1, S2 and S3 closed and phase B (about 70 ns) with S1 alone, in which the OTA settles as a follower before the membrane is released. The own row reset_residue holds the residue within 3 mV at every corner. The OTA tracking error Cc*IIN/(C*gm1) (0.5%) and the charge left by the reset (0.3%) are lines of the rate budget. The neuron's OTA is sized against a short reset transient at tt, ss_hot and ff_cold. With S3 at the second-stage gate, the study left at most 3 mV at these corners and a rate error of 1.7 to 2.0%, and R14 moved S3 across the capacitor.
+     - Open: neuron_reset at every corner (row reset_residue), neuron_rate at tt, ss_hot and ff_cold, and the neuron's OTA sized by the sizer with the reset transient among its figures.
    * - S2
-     - No load is defined for SPIKE, whose driver also switches the reset switches. A driver sized for the switch gates (about 10 fF) passes every row, but 0.6 pF of routing in a user's design stretches the edge to about 30 ns, the whole of phase A. The reset then depends on the routing, and the margin gained by the fix of S1 is lost in use.
+     - No load was defined for SPIKE, whose driver also switched the reset switches. A driver sized for the switch gates (about 10 fF) passes every row, but 0.6 pF of routing in a user's design on the node that carries both switch gates stretches the edges to about 25 ns at ss_hot, most of phase A. VMEM then never comes within 78 mV of VREF in phase A, switch S1 opens 75 mV high, and the rate error rises past 3.5% before comparator delay is counted. The reset depends on the routing, and the margin gained by the fix of S1 is lost in use.
      - Degrades rate_error in use.
-     - Give a maximum SPIKE load in the port table. Drive SPIKE from its own buffer, apart from the switch gates, and put that load on SPIKE in every neuron bench.
-     - Not built yet. Open in signoff/pending as lif_neuron:spec:rate_error: the pulse generator and neuron benches with the stated SPIKE load, once they are built.
+     - The port table gives SPIKE a load of at most 0.5 pF, and every neuron bench puts 0.5 pF on SPIKE. Each switch gate is driven by its own minimum inverter from the one-shot (about 2 ns edges), and SPIKE by a separate two-stage buffer (about 3 ns into 0.5 pF at ss_hot). The own row spike_edge holds both SPIKE edges (10 to 90%) to at most 5 ns into 0.5 pF. The supply budget counts the SPIKE load, 0.36 uA at 200 kHz and 3.6 V.
+     - Open: neuron_reset at every corner (row spike_edge), and neuron_supply at 200 nA with 0.5 pF on SPIKE.
+   * - R13
+     - When a 2 um / 0.5 um switch S1 opens, part of its channel charge goes into the summing node, and the integrator moves all of it onto the membrane. With IIN = 0, V(VMEM) - V(VSUM) after release is 3.85 mV at tt, 3.45 mV at ss_hot and 4.31 mV at ff_cold, so the injection alone misses the 3 mV of reset_residue. The row as first worded (VMEM - VREF less the ramp) also took in the OTA's offset and its tracking step of 4.5 to 5.4 mV.
+     - Blocks reset_residue.
+     - A dummy NMOS of half the size of S1, with drain and source on VSUM and its gate driven by the inverse of S1's gate, cancels the injection. reset_residue measures V(VMEM) - V(VSUM) 20 ns after S1 opens, less IIN*t/C.
+     - Open: neuron_reset at every corner (row reset_residue), and a one-off run of neuron_reset with and without the dummy, whose result is kept in the OTA's design notes.
+   * - R14
+     - With S3 at the second-stage gate, phase A holds that gate at VREF, while its settled bias is the mirror's VGS at 2 uA, 0.79 to 0.90 V for an 8 um / 2 um mirror. The driver then sinks 34 to 46 uA through switches S1 and S2, and VSUM ends about 70 mV below VREF. Through a 25 kOhm nulling resistor Cc also discharges with a time constant of 14 ns and still holds about 120 mV after 30 ns, while phase B can absorb only about 13 mV.
+     - Degrades reset_residue and rate_error at ss_hot.
+     - S3 is placed across the Miller capacitor alone, which discharges it in about 2 ns. The second-stage gate bias must lie within 20 mV of VREF at tt, ss_hot and ff_cold, and this bias is a figure of the sizing problem of the neuron's OTA.
+     - Open: the sizing run of the neuron's OTA, neuron_reset at every corner, and an operating-point bench of the OTA that prints the second-stage gate bias.
+   * - R15
+     - Where r is at or below a = 0.5, the update moves only bias-type parameters, but a Pelgrom offset figure depends on device areas alone. An input pair of 11.5 um2 or less gives 5 mV or more, so about 29% of starts drawn log-uniformly freeze until a refill replaces them.
+     - Degrades the sizer and threshold_sigma.
+     - A figure that depends on areas alone is held by the parameter ranges (each input device at least 100 um2), not by the specification.
+     - Open: the problem file of the neuron's OTA, and a sizer test on an analytic problem in which one figure depends only on a parameter that is not bias-type.
+   * - R16
+     - The kit's ss and ff library sections load different model cards, so alterparam cannot move one ngspice process from corner to corner. Both sections also load typical passives, so at ff_cold the sizer would see Cc 12% high and a phase margin about 2 deg better than sign-off measures.
+     - Degrades phase_margin and the simulation counts of the proof.
+     - Each corner has its own worker process, which sets the corner's capacitor and resistor values from the kit's passive-corner files, and every corner run counts as one simulation.
+     - Open: a sizer test in which the same point gives different Cc-dependent figures at ss_hot and ff_cold, and these match ``signoff sim`` at one point.
+   * - R17
+     - Plotted against iterations, as in Figure 4 of the paper, an iteration of the hybrid costs about 280 simulations and one of DE or PSO 20, so the curves do not compare like costs.
+     - Degrades the comparison in the proof.
+     - The proof plots against simulations as well as iterations and compares the methods at equal simulations.
+     - Open: the sizer proof report and its plot, which must show the curves against simulations as well.
    * - B1
      - Found by the guard_ring_switch testbench of the primitives. The drain junction of a 2 um / 0.5 um reset switch leaks about 12 pA at 125 C with 2.0 V across it. Both switches put a junction on the summing node, so about 24 pA is taken from a 2 nA input, 1.2% of the rate, and the rate budget has no line for it.
      - Degrades rate_error at ss_hot and 2 nA.
