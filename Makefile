@@ -1,6 +1,12 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 CELLS = test_guard_ring test_current_mirror test_differential_pair test_mim_array
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Set up .venv only when the default interpreter is used
+ifeq ($(PYTHON),$(VENV)/bin/python)
+SETUP = $(VENV)/installed
+endif
 
 .PHONY: all build netlists layouts test signoff
 .NOTPARALLEL:
@@ -12,11 +18,11 @@ build: netlists layouts
 netlists:
 	sh xschem/netlist.sh $(CELLS)
 
-layouts:
+layouts: $(SETUP)
 	$(PYTHON) -m dhovel.cells build/netlist build/gds
 
 # The reader's tests compare a committed netlist with a fresh one
-test: netlists
+test: netlists $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration before failing, so one report does not hide another
@@ -25,3 +31,15 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Install the package and its test dependencies into .venv.
+# The klayout module comes from PyPI, because the venv does not see a
+# klayout installed elsewhere; pip keeps no cache, so an empty HOME works.
+$(VENV)/installed: pyproject.toml
+	@python3 -c 'import ensurepip, venv' 2>/dev/null || { \
+		package=$$(python3 -c 'import sys; print("python%d.%d-venv" % sys.version_info[:2])'); \
+		echo "make: python3 has no venv or ensurepip module; install the Debian package $$package (apt-get install $$package)" >&2; \
+		exit 1; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --progress-bar off -e '.[test]'
+	touch $@
