@@ -1,27 +1,44 @@
 # Dhovel
 
-Dhovel is a Python library of layout primitives for the thick-oxide analog devices of SKY130: sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each device is drawn by Magic's generators from the PDK, and the primitives place and wire these devices with klayout.db into current mirrors, differential pairs, MIM capacitor arrays and guard rings. A hybrid sizer chooses device dimensions by running ngspice in batch, and a leaky integrate-and-fire neuron running from 3.3 V is built from both.
+Dhovel is a Python library of layout primitives for the thick-oxide analog devices of SKY130: sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each device is drawn by Magic's generators from the PDK, and the primitives place and wire these devices with klayout.db into current mirrors, differential pairs, MIM capacitor arrays and guard rings. The package holds the primitives, the four test cells that exercise them and the netlist reader that feeds them their sizes.
 
 Every device size is set in an xschem schematic. The layout generators read the sizes from the netlist that xschem writes, so a schematic and its layout cannot disagree on a size.
 
+A hybrid sizer that chooses device dimensions by running ngspice in batch, and a leaky integrate-and-fire neuron running from 3.3 V, are planned and not built yet. The same holds for the neuron's Verilog-A model (models/, compiled with OpenVAF) and its LEF view (lef/).
+
 ## Building and testing
 
-Run both commands from the root of the repository.
+Run both commands from the root of the repository. On a new machine that has the tools listed below, they are all you need to type.
 
 | Command | Result |
 |---|---|
 | `make` | builds every view into build/ and runs sign-off on every configuration in signoff/ |
-| `make test` | runs the tests with pytest |
+| `make test` | writes the netlists again and runs the tests with pytest |
 
-The Python interpreter is chosen with `PYTHON`, which defaults to `python3`. To work in a virtual environment, install the package and its test dependencies first:
+The Makefile sets up its own Python environment. The first command that needs Python creates a virtual environment in .venv and installs the package there with its test dependencies, so klayout, numpy and pytest come from PyPI. This is repeated whenever pyproject.toml is newer than the last installation. pip runs without a cache, so an empty HOME is fine. If python3 has no venv or ensurepip module, make stops and names the Debian package to install (python3.11-venv for Python 3.11). Note that the layouts always use the klayout module in .venv, because a virtual environment does not see a klayout module installed elsewhere on the machine.
 
-```sh
-python3 -m venv .venv
-.venv/bin/pip install -e '.[test]'
-make test PYTHON=.venv/bin/python
-```
+Another interpreter can be given on the command line (`make test PYTHON=/path/to/python3`). It must already have klayout, numpy and pytest, and .venv is then neither made nor used. The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own.
 
-The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own. The netlists are written to build/netlist/ and the layouts to build/gds/.
+The times below were measured on this project's 8-core machine, in a fresh clone with an empty HOME, with every run held to two cores by `taskset -c 0,1`.
+
+| Command | Time |
+|---|---|
+| `HOME=$(mktemp -d) taskset -c 0,1 make`, first run, including .venv | 44 s |
+| `HOME=$(mktemp -d) taskset -c 0,1 make test`, after that | 11 s |
+| `HOME=$(mktemp -d) taskset -c 0,1 make`, with .venv in place | 28 s |
+
+## Output
+
+`make` leaves the following in build/. Nothing under build/ is committed.
+
+| Folder | Contents |
+|---|---|
+| build/netlist/ | the xschem netlist of each test cell |
+| build/devices/ | the device cache, with the GDS of each device drawn by Magic and a JSON file of its terminals, named by its parameters (nfet_w2_l0p5_nf1) |
+| build/gds/ | the layout of each test cell |
+| build/signoff/NAME/ | the output of `signoff run signoff/NAME.toml`, emptied at the start of each run |
+
+In build/signoff/NAME/, report.json holds the verdict, the figures and every check with its items, and spec/table.md lists each specification row with its limit, worst value, corner and status. The scripts, command lines and logs of the tools that sign-off ran are kept beside them.
 
 ## Required tools
 
@@ -29,34 +46,43 @@ The targets `netlists`, `layouts`, `build` and `signoff` can also be run on thei
 |---|---|
 | Magic | device generation from the PDK |
 | Netgen | layout-versus-schematic comparison |
-| KLayout | layout assembly (klayout.db) and layout checks |
+| KLayout | layout checks (the klayout.db module of the generators comes from PyPI) |
 | xschem | schematics and symbols, netlisted in batch |
-| ngspice | testbenches and the sizer's evaluations |
-| OpenVAF | compiling the Verilog-A model of the neuron |
+| ngspice | testbenches |
 | SKY130A PDK | installed as sky130A under `$PDK_ROOT` |
-| Python 3.11 | with the klayout and numpy packages (pytest for the tests) |
+| Python 3.11 or newer | run as `python3`, with the venv and ensurepip modules |
 | `signoff` | the installed sign-off command |
+
+When PDK_ROOT is unset, /opt/pdk is used by the netlist script (xschem/netlist.sh), by xschem's own settings (xschem/xschemrc), by the layout generators (dhovel.kit) and by `signoff`.
 
 ## Sign-off
 
-A block is judged by the installed `signoff` command, run from the root of the repository as `signoff run signoff/NAME.toml`. The primitive test cells (test_guard_ring, test_current_mirror, test_differential_pair and test_mim_array) are judged by signoff/primitives.toml.
+A block is judged by the installed `signoff` command, run from the root of the repository as `signoff run signoff/NAME.toml`. The primitive test cells (test_guard_ring, test_current_mirror, test_differential_pair and test_mim_array) are judged by signoff/primitives.toml. The limits files (signoff/*.limits.toml) are locked copies of the specification and must never be edited.
 
-The last line of the output is the verdict. A block counts as signed off only when that line reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is a row of signoff/pending, the list of open items, and the command then exits 0. The limits files (signoff/*.limits.toml) are locked copies of the specification and must never be edited.
+The last line of the output is the verdict. A block counts as signed off only when that line reads SIGNOFF PASS.
 
-CI runs .ci/run, which installs the packages it needs, builds every view, runs the tests, prints signoff/pending and runs sign-off once on each configuration. A run must finish within 60 minutes on two cores.
+| Verdict | Meaning | Exit status |
+|---|---|---|
+| SIGNOFF PASS | every check passed, or had nothing to judge and gives the reason | 0 |
+| SIGNOFF OPEN | every failing item is a row of signoff/pending, the list of open items | 0 |
+| SIGNOFF PARTIAL | `--only` or `--early` left checks out, so the run is no sign-off | 0 |
+| SIGNOFF FAIL | at least one item failed that is not on signoff/pending | 1 |
+| SIGNOFF ERROR | the configuration could not be read | 2 |
+
+A check that cannot run, because of a missing file, a crash or a time-out, counts as failed. `make` runs every configuration before it exits, and exits non-zero when any of them does.
+
+CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, and python3.X-venv when python3 lacks venv), runs `make build` and `make test`, prints signoff/pending and runs sign-off once on each configuration. A run must finish within 60 minutes on two cores.
 
 ## Repository layout
 
 | Folder | Contents |
 |---|---|
-| dhovel/ | the Python package: PDK facts, Magic devices, primitives, cell generators, sizer, views and the project's own checks |
-| xschem/ | schematics and symbols of every primitive and cell |
-| benches/ | ngspice decks for sign-off and characterization |
-| signoff/ | configurations, the locked limits files and the pending list |
-| models/ | the Verilog-A model of the neuron |
-| lef/ | committed LEF views |
-| doc/ | user guide, datasheet and design review table |
+| dhovel/ | the Python package: kit facts, the Magic device drawer, the primitives, the test cell generator and the netlist reader |
+| xschem/ | schematics and symbols of every primitive and test cell, and the netlist script |
+| benches/ | ngspice testbenches for sign-off |
+| signoff/ | the configuration, the locked limits files and the pending list |
+| doc/ | the primitives guide and the design review table |
 | runs/ | short reports of runs made outside CI, each with its command |
-| tests/ | tests, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for planted fault patches |
+| tests/ | tests, with cases/ for inputs the project writes |
 
-GDS files, waveforms, extraction output and everything under build/ are never committed.
+Files from elsewhere that a test reads go in tests/fixtures/, and planted fault patches in tests/faults/. GDS files, waveforms, extraction output and everything under build/ are never committed.
