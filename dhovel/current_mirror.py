@@ -8,7 +8,8 @@ from .patterns import common_centroid, interdigitate, with_dummies
 def current_mirror(layout, name, kind, w, l, fingers, ratio, dummies, nets=None, cache=magic.DEFAULT_CACHE):
     """A 1:ratio mirror in one interdigitated row, dummies at both ends.
 
-    nets maps the pins IN, OUT, S and B to the nets of the cell around it.
+    nets maps the pins IN, OUT, S and B to the nets of the cell around it. An odd
+    number of fingers with an odd ratio has no common centroid and raises ValueError.
     """
     check_kind(kind)
     check_count("fingers", fingers, 1, 16)

@@ -1,26 +1,31 @@
 # Placement patterns
 
-import math
-
 
 def interdigitate(reference, output):
     """Order reference and output fingers so the references sit evenly among the outputs.
 
-    Returns a list of "R" and "O". The pattern is symmetric about its centre whenever
-    the counts allow it, so both devices share one centroid.
+    Returns a list of "R" and "O", mirrored about its centre, so both devices share one
+    centroid. Counts that are both odd have no common centroid in one row and raise
+    ValueError.
     """
     for name, value in (("reference", reference), ("output", output)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise ValueError(f"{name}: expected a whole number of fingers, got {value!r}")
+
+    # refuse two odd counts, whose centroids can't meet in one row
+    if reference % 2 and output % 2:
+        noun = "finger" if output == 1 else "fingers"
+        raise ValueError(
+            f"{reference} reference and {output} output {noun} have no common centroid in one row, "
+            f"because both counts are odd; make one count even, for example {2 * reference} and "
+            f"{2 * output}, which keeps the ratio")
     total = reference + output
 
     # spread the left half evenly and mirror it
-    left = [math.floor((i + 0.5) * total / reference - 0.5 + 0.5) for i in range(reference // 2)]
+    left = [(2 * i + 1) * total // (2 * reference) for i in range(reference // 2)]
     slots = set(left) | {total - 1 - k for k in left}
     if reference % 2:
         slots.add((total - 1) // 2)
-    if len(slots) != reference:
-        raise ValueError(f"reference: {reference} fingers can't be spread over {total} places")
     return ["R" if k in slots else "O" for k in range(total)]
 
 

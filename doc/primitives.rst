@@ -63,7 +63,7 @@ The mos, current_mirror and differential_pair primitives are rows of nf=1 device
      - size of one finger in um
    * - fingers
      - 2
-     - fingers of the reference, 1 to 16
+     - fingers of the reference, 1 to 16, and even where the ratio is odd
    * - ratio
      - 2
      - output fingers per reference finger, 1 to 16
@@ -71,7 +71,7 @@ The mos, current_mirror and differential_pair primitives are rows of nf=1 device
      - 1
      - dummy fingers at each end of the row, 0 to 4
 
-The reference fingers are spread evenly among the output fingers and the order is mirrored about the row's centre, so both devices share one centroid wherever the counts allow it (for 2 and 4 fingers the row reads D O R O O R O D).
+The reference fingers are spread evenly among the output fingers and the order is mirrored about the row's centre, so both devices share one centroid (for 2 and 4 fingers the row reads D O R O O R O D). A row can be mirrored only where at least one of the two counts is even. Two odd counts have no common centroid in one row, so an odd number of fingers with an odd ratio (for example fingers = 1 with ratio = 1, or fingers = 3 with ratio = 5) is refused with a ValueError that says so. Use an even number of fingers instead, for example fingers = 2 for a 1:1 mirror, which reads O R R O.
 
 .. list-table:: differential_pair (xschem/differential_pair_n.sym, xschem/differential_pair_p.sym)
    :header-rows: 1

@@ -1,5 +1,7 @@
 # Primitive and geometry tests
 
+from fractions import Fraction
+
 import klayout.db as db
 import pytest
 
@@ -80,6 +82,61 @@ def test_interdigitate_in_both_orders_of_size():
     assert patterns.interdigitate(4, 1) == list("RRORR")
 
 
+def spread_evenly(pattern):
+    """True where each finger of the smaller group lies within half a place of its ideal place."""
+    total = len(pattern)
+    counts = {name: pattern.count(name) for name in "RO"}
+    smaller = [name for name in "RO" if counts[name] == min(counts.values())]
+    for name in smaller:
+        places = [k for k, item in enumerate(pattern) if item == name]
+        ideal = [(i + Fraction(1, 2)) * total / len(places) - Fraction(1, 2) for i in range(len(places))]
+        if any(abs(place - target) > Fraction(1, 2) for place, target in zip(places, ideal)):
+            return False
+    return True
+
+
+def test_spread_evenly_judges_both_ways():
+    assert spread_evenly(list("OOROORO")) is False
+    assert spread_evenly(list("OROOROO")) is False
+    assert spread_evenly(list("OROORO")) is True
+    assert spread_evenly(list("RORRRR")) is False
+
+
+def test_interdigitate_every_pair_up_to_16():
+    refused = set()
+    for low in range(1, 17):
+        for high in range(low, 17):
+            for reference, output in sorted({(low, high), (high, low)}):
+                try:
+                    pattern = patterns.interdigitate(reference, output)
+                except ValueError as error:
+                    assert "centroid" in str(error), (reference, output, error)
+                    refused.add((reference, output))
+                    continue
+                text = "".join(pattern)
+                assert pattern.count("R") == reference and pattern.count("O") == output, text
+                assert len(pattern) == reference + output, text
+                assert pattern == pattern[::-1], text
+                assert patterns.centroid(pattern, "R") == patterns.centroid(pattern, "O"), text
+                assert spread_evenly(pattern), text
+    print(f"interdigitate refused {len(refused)} of 256 pairs")
+    assert refused == {(r, o) for r in range(1, 17) for o in range(1, 17) if r % 2 and o % 2}
+
+
+@pytest.mark.parametrize("reference, output, advice", [(1, 1, "2 and 2"), (3, 1, "6 and 2"), (1, 3, "2 and 6"), (15, 13, "30 and 26")])
+def test_interdigitate_refuses_two_odd_counts(reference, output, advice):
+    with pytest.raises(ValueError, match="no common centroid") as caught:
+        patterns.interdigitate(reference, output)
+    assert f"{reference} reference and {output} output" in str(caught.value)
+    assert advice in str(caught.value)
+
+
+@pytest.mark.parametrize("reference, output", [(1, 2), (2, 1), (2, 2), (3, 2), (2, 3), (16, 15), (15, 16)])
+def test_interdigitate_takes_one_even_count(reference, output):
+    pattern = patterns.interdigitate(reference, output)
+    assert patterns.centroid(pattern, "R") == patterns.centroid(pattern, "O")
+
+
 @pytest.mark.parametrize("reference, output", [(0, 2), (2, 0), (1.0, 2), ("2", 2), (True, 2)])
 def test_interdigitate_refuses_bad_counts(reference, output):
     with pytest.raises(ValueError):
@@ -156,6 +213,12 @@ def test_mirror_count_limits(layout, cache, name, value):
     arguments[name] = value
     with pytest.raises(ValueError, match=name):
         current_mirror(layout, "mirror_bad", "nfet", 1, 1, arguments["fingers"], arguments["ratio"], 0, cache=cache)
+
+
+@pytest.mark.parametrize("fingers, ratio", [(1, 1), (1, 3), (3, 1), (3, 5)])
+def test_mirror_refuses_odd_fingers_with_odd_ratio(layout, cache, fingers, ratio):
+    with pytest.raises(ValueError, match=f"{fingers} reference and {fingers * ratio} output .*no common centroid"):
+        current_mirror(layout, "mirror_odd", "nfet", 1, 1, fingers, ratio, 1, cache=cache)
 
 
 def test_mirror_refuses_unknown_type(layout, cache):
