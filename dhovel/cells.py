@@ -16,6 +16,7 @@ from .mos import Finger, mos_row
 RING_GAP = 0.6
 NWELL_TO_PTAP = 1.5
 TOP_CELLS = ("test_guard_ring", "test_current_mirror", "test_differential_pair", "test_mim_array")
+RINGS = {"ptap": "guard_ring_p", "nwell": "guard_ring_n"}
 
 
 class Design:
@@ -26,6 +27,7 @@ class Design:
         self.top = top
         self.netlist = read_netlist(self.path)
         self.sizes = primitive_sizes(self.path, top)
+        self.drawn = set()
 
     def one(self, cell):
         """Pins to nets and sizes of the single instance of a primitive."""
@@ -33,8 +35,25 @@ class Design:
         if len(found) != 1:
             raise NetlistError(f"{self.path}: {self.top} has {len(found)} instances of {cell}, expected one")
         instance = found[0]
+        self.drawn.add(instance.name)
         pins = self.netlist.subckt(cell).ports
         return dict(zip(pins, instance.nets)), self.sizes[instance.name][1]
+
+    def ring_net(self, kind):
+        """The net on the TIE pin of the single guard ring of one kind."""
+        cell = RINGS[kind]
+        if not self.netlist.instances_of(self.top, cell):
+            raise NetlistError(f"{self.path}: {self.top} has no {cell} instance to give its {kind} ring a net")
+        nets, _ = self.one(cell)
+        if "TIE" not in nets:
+            raise NetlistError(f"{self.path}: {cell} has no TIE pin")
+        return nets["TIE"]
+
+    def check_drawn(self):
+        """Fail on a primitive instance that the layout left out."""
+        left_out = [f"{name} ({cell})" for name, (cell, _) in self.sizes.items() if name not in self.drawn]
+        if left_out:
+            raise NetlistError(f"{self.path}: {self.top} has {', '.join(left_out)}, which its layout does not draw")
 
 
 def mos_primitive(layout, name, kind, sizes, nets):
@@ -68,14 +87,11 @@ def label_pins(top, block, nets, pins, layer="met2"):
         top.label(layer, nets[pin], block.port(nets[pin], layer).shape)
 
 
-def tie_supplies(top, block, nets, ring, supply):
-    """Tie the source and body rails that sit on a supply to the ring around them."""
-    tied = set()
-    for pin in ("S", "B"):
-        net = nets.get(pin)
-        if net == supply and net not in tied and net in block.ports:
-            tie_rail(top, block.port(net).shape, ring)
-            tied.add(net)
+def tie_to_ring(top, block, nets, ring):
+    """Tie the source or body rail that carries the ring's net to the ring around it."""
+    net = next(iter(ring.ports))
+    if net in (nets.get("S"), nets.get("B")) and net in block.ports:
+        tie_rail(top, block.port(net).shape, ring)
 
 
 def finish(top, extent):
@@ -90,7 +106,7 @@ def test_guard_ring(layout, design):
     nmos = mos_primitive(layout, "test_guard_ring_n", "nfet", n_sizes, n_nets)
     pmos = mos_primitive(layout, "test_guard_ring_p", "pfet", p_sizes, p_nets)
 
-    n, p, well, outer = stack(layout, top, "test_guard_ring", nmos, pmos)
+    n, p, well, outer = stack(layout, top, "test_guard_ring", nmos, pmos, design)
 
     label_pins(top, n, n_nets, ("D", "G", "S"))
     label_pins(top, p, p_nets, ("D", "G", "S"))
@@ -106,11 +122,11 @@ def test_current_mirror(layout, design):
                           int(n_sizes["fingers"]), int(n_sizes["ratio"]), int(n_sizes["dummies"]), nets=n_nets)
     pmos = current_mirror(layout, "test_current_mirror_p", "pfet", p_sizes["W"], p_sizes["L"],
                           int(p_sizes["fingers"]), int(p_sizes["ratio"]), int(p_sizes["dummies"]), nets=p_nets)
-    n, p, well, outer = stack(layout, top, "test_current_mirror", nmos, pmos)
+    n, p, well, outer = stack(layout, top, "test_current_mirror", nmos, pmos, design)
 
-    # tie the supply rails to their rings and label the rest
-    tie_supplies(top, n, n_nets, outer, "VSS")
-    tie_supplies(top, p, p_nets, well, "VDD")
+    # tie the rails on ring nets to their rings and label the rest
+    tie_to_ring(top, n, n_nets, outer)
+    tie_to_ring(top, p, p_nets, well)
     label_pins(top, n, n_nets, ("IN", "OUT"))
     label_pins(top, p, p_nets, ("IN", "OUT"))
     finish(top, outer.outline)
@@ -123,9 +139,11 @@ def test_differential_pair(layout, design):
     pair = differential_pair(layout, "test_differential_pair_p", "pfet", pair_sizes["W"], pair_sizes["L"],
                              int(pair_sizes["fingers"]), int(pair_sizes["dummies"]), nets=nets)
     p = top.place(pair, 0, 0)
-    well = ring_around(layout, top, "test_differential_pair_nwell", "nwell", grow(p.outline, RING_GAP), "VDD")
-    outer = ring_around(layout, top, "test_differential_pair_ptap", "ptap", grow(well.outline, NWELL_TO_PTAP), "VSS")
-    tie_supplies(top, p, nets, well, "VDD")
+    well = ring_around(layout, top, "test_differential_pair_nwell", "nwell", grow(p.outline, RING_GAP),
+                       design.ring_net("nwell"))
+    outer = ring_around(layout, top, "test_differential_pair_ptap", "ptap", grow(well.outline, NWELL_TO_PTAP),
+                        design.ring_net("ptap"))
+    tie_to_ring(top, p, nets, well)
     label_pins(top, p, nets, ("DA", "DB", "GA", "GB", "S"))
     finish(top, outer.outline)
     return top.cell
@@ -136,20 +154,21 @@ def test_mim_array(layout, design):
     nets, array_sizes = design.one("mim_array")
     array = mim_array(layout, "test_mim_array_caps", array_sizes["W"], array_sizes["L"], int(array_sizes["rows"]), nets=nets)
     a = top.place(array, 0, 0)
-    ring_around(layout, top, "test_mim_array_ptap", "ptap", grow(a.outline, RING_GAP), "VSS")
+    ring_around(layout, top, "test_mim_array_ptap", "ptap", grow(a.outline, RING_GAP), design.ring_net("ptap"))
     label_pins(top, a, nets, ("A", "B"), layer="met4")
     sheet = a.port(nets["BOT"]).shape
     top.label("met3", nets["BOT"], box(sheet.left, sheet.bottom, sheet.left + 0.6, sheet.bottom + 0.6))
     return top.cell
 
 
-def stack(layout, top, name, nmos, pmos):
+def stack(layout, top, name, nmos, pmos, design):
     """Place an NMOS row low and a PMOS row in its n-well ring above, all inside a p-tap ring."""
     n = top.place(nmos, 0, 0)
     p_y = n.outline.top + NWELL_TO_PTAP + kit.NWELL_OVER_TAP + 0.29 + RING_GAP - pmos.outline.bottom + 0.5
     p = top.place(pmos, n.outline.left - pmos.outline.left, p_y)
-    well = ring_around(layout, top, f"{name}_nwell", "nwell", grow(p.outline, RING_GAP), "VDD")
-    outer = ring_around(layout, top, f"{name}_ptap", "ptap", grow(union([n.outline, well.outline]), NWELL_TO_PTAP), "VSS")
+    well = ring_around(layout, top, f"{name}_nwell", "nwell", grow(p.outline, RING_GAP), design.ring_net("nwell"))
+    outer = ring_around(layout, top, f"{name}_ptap", "ptap", grow(union([n.outline, well.outline]), NWELL_TO_PTAP),
+                        design.ring_net("ptap"))
     return n, p, well, outer
 
 
@@ -168,6 +187,7 @@ def build(cell, netlist_dir, gds_dir):
     layout = db.Layout()
     layout.dbu = 0.001
     BUILDERS[cell](layout, design)
+    design.check_drawn()
     gds_dir = Path(gds_dir)
     gds_dir.mkdir(parents=True, exist_ok=True)
     path = gds_dir / f"{cell}.gds"

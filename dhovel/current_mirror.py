@@ -45,7 +45,7 @@ def differential_pair(layout, name, kind, w, l, fingers, dummies, nets=None, cac
             row.append(Finger(nets["B"], nets["B"], nets["B"], tie="source"))
         else:
             row.append(Finger(nets["S"], nets["D" + item], nets["G" + item]))
-    below = [nets["S"], nets["DA"], nets["DB"]] + ([nets["B"]] if dummies else [])
+    below = [nets["S"], nets["DA"], nets["DB"]] + ([nets["B"]] if dummies and nets["B"] != nets["S"] else [])
     block = mos_row(layout, name, kind, w, l, row, below, cache=cache)
     block.pattern = pattern
     return block

@@ -126,7 +126,9 @@ With rows = 4 the array holds 8 units in each group and 20 dummies. The pins are
 Guard rings
 -----------
 
-A guard ring is a closed tap ring around a box, with licon, li1, mcon and met1 all the way round and the contacts kept off the corner squares. A ptap ring is a p+ tap in the substrate, tied to VSS. An nwell ring is an n+ tap inside an n-well that also fills the box it encloses, so the PMOS devices inside share the ring's well, which is tied to VDD. The ring is 0.29 um wide by default and at most 5 um. Magic's rule LU.2 needs a p+ tap within 15 um of every n+ diffusion, and every test cell keeps its devices inside a ptap ring for that reason. The symbols xschem/guard_ring_p.sym and xschem/guard_ring_n.sym have one pin, TIE, and no device.
+A guard ring is a closed tap ring around a box, with licon, li1, mcon and met1 all the way round and the contacts kept off the corner squares. A ptap ring is a p+ tap in the substrate. An nwell ring is an n+ tap inside an n-well that also fills the box it encloses, so the PMOS devices inside share the ring's well and its net. The ring is 0.29 um wide by default and at most 5 um. Magic's rule LU.2 needs a p+ tap within 15 um of every n+ diffusion, and every test cell keeps its devices inside a ptap ring for that reason. The symbols xschem/guard_ring_p.sym and xschem/guard_ring_n.sym have one pin, TIE, and no device.
+
+A ring can be tied to any net. The layout generator reads the net on the TIE pin of each ring instance from the test cell's netlist and labels the ring's met1 with it. A source or body rail inside the ring that carries the same net is tied to the ring with via1 where it crosses the ring's sides. The committed test cells tie their ptap rings to VSS and their nwell rings to VDD. A PMOS pair with its body on its common source, as the OTA's input pair will have, takes an nwell ring whose TIE is on the source net (for example ``x4 TAIL guard_ring_n`` with the pair's S and B pins both on TAIL). A test cell fails with NetlistError when its netlist has no ring instance of a kind that its layout draws, has two of one kind, or has a primitive instance that its layout does not draw.
 
 Test cells
 ----------

@@ -102,3 +102,109 @@ def test_size_past_the_kit_limit_fails(folders):
     with pytest.raises(ValueError, match="l:"):
         cells.build("test_guard_ring", netlists, gds)
     assert not (gds / "test_guard_ring.gds").exists()
+
+
+# guard ring nets
+
+MET1, MET2, VIA1 = (68, 20), (69, 20), (68, 44)
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
+
+
+def edit(path, *changes):
+    text = path.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path.write_text(text)
+
+
+def placed(layout, top, name, layer):
+    """One layer of a subcell, moved to where the top cell places it."""
+    found = db.Region()
+    for inst in top.each_inst():
+        if inst.cell.name == name:
+            found += db.Region(inst.cell.begin_shapes_rec(layout.layer(*layer))).transformed(inst.cplx_trans)
+    return found
+
+
+def labelled(layout, top, layer, text):
+    """Small boxes at the labels of one text on one label layer of the top cell."""
+    found = db.Region()
+    for shape in top.shapes(layout.layer(*layer)).each():
+        if shape.is_text() and shape.text_string == text:
+            point = shape.text.trans.disp
+            found.insert(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return found
+
+
+def ring_ties(layout, net):
+    """The n-well ring of the pair's test cell and the via1 cuts that tie a rail labelled net to it."""
+    top = layout.cell("test_differential_pair")
+    ring = placed(layout, top, "test_differential_pair_nwell", MET1)
+    rail = placed(layout, top, "test_differential_pair_p", MET2).interacting(labelled(layout, top, LABELS["met2"], net))
+    reach = db.Region(top.shapes(layout.layer(*MET2))).interacting(rail)
+    cuts = db.Region(top.shapes(layout.layer(*VIA1))).interacting(reach).interacting(ring)
+    return top, ring, rail, cuts
+
+
+def test_pair_ring_takes_its_net_from_the_netlist(folders):
+    netlists, gds = folders
+    edit(netlists / "test_differential_pair.spice",
+         ("x1 OUTA OUTB INA INB TAIL VDD differential_pair_p", "x1 OUTA OUTB INA INB TAIL TAIL differential_pair_p"),
+         ("x4 VDD guard_ring_n", "x4 TAIL guard_ring_n"))
+    print("building test_differential_pair with its n-well on TAIL")
+    layout = read(cells.build("test_differential_pair", netlists, gds))
+    top, ring, rail, cuts = ring_ties(layout, "TAIL")
+    assert not ring.interacting(labelled(layout, top, LABELS["met1"], "TAIL")).is_empty()
+    assert rail.count() == 1
+    assert cuts.count() >= 2
+    for layer in LABELS.values():
+        assert ring.interacting(labelled(layout, top, layer, "VDD")).is_empty()
+    assert "VDD" not in top_labels(layout, "test_differential_pair")
+
+
+def test_pair_ring_on_vdd_leaves_tail_untied(folders):
+    netlists, gds = folders
+    layout = read(cells.build("test_differential_pair", netlists, gds))
+    top, ring, rail, cuts = ring_ties(layout, "TAIL")
+    assert not ring.interacting(labelled(layout, top, LABELS["met1"], "VDD")).is_empty()
+    assert ring.interacting(labelled(layout, top, LABELS["met1"], "TAIL")).is_empty()
+    assert rail.count() == 1
+    assert cuts.is_empty()
+    assert not db.Region(top.shapes(layout.layer(*VIA1))).interacting(ring).is_empty()
+
+
+@pytest.mark.parametrize("cell, line, ring", [
+    ("test_differential_pair", "x4 VDD guard_ring_n", "guard_ring_n"),
+    ("test_differential_pair", "x3 VSS guard_ring_p", "guard_ring_p"),
+    ("test_current_mirror", "x4 VDD guard_ring_n", "guard_ring_n"),
+    ("test_mim_array", "x3 VSS guard_ring_p", "guard_ring_p"),
+])
+def test_missing_ring_fails(folders, cell, line, ring):
+    netlists, gds = folders
+    edit(netlists / f"{cell}.spice", (line + "\n", ""))
+    with pytest.raises(NetlistError, match=f"no {ring} instance"):
+        cells.build(cell, netlists, gds)
+    assert not (gds / f"{cell}.gds").exists()
+
+
+@pytest.mark.parametrize("cell, line, ring", [
+    ("test_differential_pair", "x4 VDD guard_ring_n", "guard_ring_n"),
+    ("test_guard_ring", "x3 VSS guard_ring_p", "guard_ring_p"),
+])
+def test_two_rings_of_one_kind_fail(folders, cell, line, ring):
+    netlists, gds = folders
+    edit(netlists / f"{cell}.spice", (line, line + "\nx9 " + line.split(" ", 1)[1]))
+    with pytest.raises(NetlistError, match=f"2 instances of {ring}"):
+        cells.build(cell, netlists, gds)
+
+
+def test_ring_the_layout_does_not_draw_fails(folders):
+    netlists, gds = folders
+    edit(netlists / "test_mim_array.spice",
+         ("x3 VSS guard_ring_p\n", "x3 VSS guard_ring_p\nx4 VSS guard_ring_n\n"))
+    path = netlists / "test_mim_array.spice"
+    path.write_text(path.read_text() + "\n.subckt guard_ring_n TIE\n.ends\n")
+    with pytest.raises(NetlistError, match=r"x4 \(guard_ring_n\), which its layout does not draw"):
+        cells.build("test_mim_array", netlists, gds)
+    assert not (gds / "test_mim_array.gds").exists()

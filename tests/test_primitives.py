@@ -176,7 +176,7 @@ def test_guard_ring_width_limits(layout, width, ok):
     inner = canvas.box(0, 0, 5, 5)
     if ok:
         block = guard_ring.guard_ring(layout, f"ring_{width}", "ptap", inner, width)
-        assert len(block.ports["VSS"]) == 4
+        assert set(block.ports) == {"VSS"} and len(block.ports["VSS"]) == 4
     else:
         with pytest.raises(ValueError, match="width"):
             guard_ring.guard_ring(layout, "ring_bad", "ptap", inner, width)
@@ -187,6 +187,12 @@ def test_guard_ring_refuses_unknown_kind_and_tiny_box(layout):
         guard_ring.guard_ring(layout, "ring_kind", "deepwell", canvas.box(0, 0, 5, 5))
     with pytest.raises(ValueError, match="inner"):
         guard_ring.guard_ring(layout, "ring_small", "ptap", canvas.box(0, 0, 0.995, 5))
+
+
+@pytest.mark.parametrize("kind", guard_ring.KINDS)
+def test_guard_ring_takes_any_net(layout, kind):
+    block = guard_ring.guard_ring(layout, f"ring_tail_{kind}", kind, canvas.box(0, 0, 5, 5), net="TAIL")
+    assert set(block.ports) == {"TAIL"} and len(block.ports["TAIL"]) == 4
 
 
 def test_guard_ring_is_closed(layout):
@@ -221,6 +227,13 @@ def test_mirror_refuses_odd_fingers_with_odd_ratio(layout, cache, fingers, ratio
         current_mirror(layout, "mirror_odd", "nfet", 1, 1, fingers, ratio, 1, cache=cache)
 
 
+def test_mirror_with_body_on_its_source(layout, cache):
+    block = current_mirror(layout, "mirror_vss", "nfet", 1, 1, 1, 2, 1, nets={"S": "VSS", "B": "VSS"}, cache=cache)
+    assert "".join(block.pattern) == "DOROD"
+    assert set(block.ports) == {"IN", "OUT", "VSS"}
+    assert len(block.ports["VSS"]) == 1
+
+
 def test_mirror_refuses_unknown_type(layout, cache):
     with pytest.raises(ValueError, match="type"):
         current_mirror(layout, "mirror_type", "jfet", 1, 1, 1, 1, 0, cache=cache)
@@ -230,6 +243,12 @@ def test_pair_pattern_and_rails(layout, cache):
     block = differential_pair(layout, "pair", "pfet", 1, 1, 2, 1, cache=cache)
     assert "".join(block.pattern) == "DABBAD"
     assert set(block.ports) == {"DA", "DB", "GA", "GB", "S", "B"}
+
+
+def test_pair_with_body_on_its_source(layout, cache):
+    block = differential_pair(layout, "pair_tail", "pfet", 1, 1, 2, 1, nets={"S": "TAIL", "B": "TAIL"}, cache=cache)
+    assert set(block.ports) == {"DA", "DB", "GA", "GB", "TAIL"}
+    assert len(block.ports["TAIL"]) == 1
 
 
 def test_pair_refuses_odd_fingers(layout, cache):
