@@ -123,6 +123,17 @@ def test_interdigitate_every_pair_up_to_16():
     assert refused == {(r, o) for r in range(1, 17) for o in range(1, 17) if r % 2 and o % 2}
 
 
+def test_interdigitate_over_the_mirror_range():
+    for fingers in range(1, 17):
+        for ratio in range(1, 17):
+            if fingers % 2 and ratio % 2:
+                continue
+            pattern = patterns.interdigitate(fingers, fingers * ratio)
+            text = "".join(pattern)
+            assert pattern.count("R") == fingers and pattern.count("O") == fingers * ratio, text
+            assert pattern == pattern[::-1] and spread_evenly(pattern), text
+
+
 @pytest.mark.parametrize("reference, output, advice", [(1, 1, "2 and 2"), (3, 1, "6 and 2"), (1, 3, "2 and 6"), (15, 13, "30 and 26")])
 def test_interdigitate_refuses_two_odd_counts(reference, output, advice):
     with pytest.raises(ValueError, match="no common centroid") as caught:
