@@ -63,7 +63,7 @@ The mos, current_mirror and differential_pair primitives are rows of nf=1 device
      - size of one finger in um
    * - fingers
      - 2
-     - fingers of the reference, 1 to 16
+     - fingers of the reference, 1 to 16, and even where the ratio is odd
    * - ratio
      - 2
      - output fingers per reference finger, 1 to 16
@@ -71,7 +71,7 @@ The mos, current_mirror and differential_pair primitives are rows of nf=1 device
      - 1
      - dummy fingers at each end of the row, 0 to 4
 
-The reference fingers are spread evenly among the output fingers and the order is mirrored about the row's centre, so both devices share one centroid wherever the counts allow it (for 2 and 4 fingers the row reads D O R O O R O D).
+The reference fingers are spread evenly among the output fingers and the order is mirrored about the row's centre, so both devices share one centroid (for 2 and 4 fingers the row reads D O R O O R O D). A row can be mirrored only where at least one of the two counts is even. Two odd counts have no common centroid in one row, so an odd number of fingers with an odd ratio (for example fingers = 1 with ratio = 1, or fingers = 3 with ratio = 5) is refused with a ValueError that says so. Use an even number of fingers instead, for example fingers = 2 for a 1:1 mirror, which reads O R R O.
 
 .. list-table:: differential_pair (xschem/differential_pair_n.sym, xschem/differential_pair_p.sym)
    :header-rows: 1
@@ -126,7 +126,9 @@ With rows = 4 the array holds 8 units in each group and 20 dummies. The pins are
 Guard rings
 -----------
 
-A guard ring is a closed tap ring around a box, with licon, li1, mcon and met1 all the way round and the contacts kept off the corner squares. A ptap ring is a p+ tap in the substrate, tied to VSS. An nwell ring is an n+ tap inside an n-well that also fills the box it encloses, so the PMOS devices inside share the ring's well, which is tied to VDD. The ring is 0.29 um wide by default and at most 5 um. Magic's rule LU.2 needs a p+ tap within 15 um of every n+ diffusion, and every test cell keeps its devices inside a ptap ring for that reason. The symbols xschem/guard_ring_p.sym and xschem/guard_ring_n.sym have one pin, TIE, and no device.
+A guard ring is a closed tap ring around a box, with licon, li1, mcon and met1 all the way round and the contacts kept off the corner squares. A ptap ring is a p+ tap in the substrate. An nwell ring is an n+ tap inside an n-well that also fills the box it encloses, so the PMOS devices inside share the ring's well and its net. The ring is 0.29 um wide by default and at most 5 um. Magic's rule LU.2 needs a p+ tap within 15 um of every n+ diffusion, and every test cell keeps its devices inside a ptap ring for that reason. The symbols xschem/guard_ring_p.sym and xschem/guard_ring_n.sym have one pin, TIE, and no device.
+
+A ring can be tied to any net. The layout generator reads the net on the TIE pin of each ring instance from the test cell's netlist and labels the ring's met1 with it. A source or body rail inside the ring that carries the same net is tied to the ring with via1 where it crosses the ring's sides. The committed test cells tie their ptap rings to VSS and their nwell rings to VDD. A PMOS pair with its body on its common source, as the OTA's input pair will have, takes an nwell ring whose TIE is on the source net (for example ``x4 TAIL guard_ring_n`` with the pair's S and B pins both on TAIL). A test cell fails with NetlistError when its netlist has no ring instance of a kind that its layout draws, has two of one kind, or has a primitive instance that its layout does not draw.
 
 Test cells
 ----------
