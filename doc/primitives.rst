@@ -89,7 +89,9 @@ The reference fingers are spread evenly among the output fingers and the order i
      - 1
      - dummy fingers at each end of the row, 0 to 4
 
-The fingers are placed ABBA, repeated, so the two sides share one centroid (four fingers a side read D A B B A A B B A D). Both sides share the source rail S.
+The fingers are placed ABBA, repeated, so the two sides share one centroid (four fingers a side read D A B B A A B B A D). Both sides share the source net S.
+
+The pair is wired so that both sides see the same neighbours. Every second active finger is mirrored, so each drain contact faces its own source on one side and the other side's drain on the other, and each dummy shows its outer contact to the row's end. Below the row the rails run S, DA, DB, S and then the body rail B, so each drain rail lies between a source rail and the other drain. Above the row the gate rails are shielded by source rails (S, GA, S, GB, S), which are tied down to the first source rail by a met1 strap at each end of the row. The columns of both drains are drawn down to the farther drain rail and those of both gates up to the farther gate rail, so every drain column crosses the other drain's rail and every gate column the other gate's rail. The drawing is mirror-symmetric about the centre of the row. When B is the same net as S, no separate body rail is drawn.
 
 .. list-table:: Pins of the MOS primitives
    :header-rows: 1
@@ -133,7 +135,7 @@ A ring can be tied to any net. The layout generator reads the net on the TIE pin
 Test cells
 ----------
 
-Each test cell is covered by the thick-oxide marker, holds its devices inside a ptap ring tied to VSS, and has every port labelled on metal in the top cell. Supply rails are tied to the ring around them with vias where they cross it.
+Each test cell is covered by the thick-oxide marker, holds its devices inside a ptap ring, and has every port labelled on metal in the top cell. Source and body rails that carry a ring's net are tied to that ring with vias where they cross it.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +194,9 @@ Each test cell is measured by one testbench in benches/, and each of its binding
    * - benches/pair_offset.sp
      - test_differential_pair
      - offset_mv, gm_ua_per_v, vsg_v
+   * - benches/pair_step.sp
+     - test_differential_pair
+     - q_a_fc, q_b_fc, step_charge_fc, tail_step_v
    * - benches/mim_match.sp
      - test_mim_array
      - cap_a_ff, cap_b_ff, mismatch_pct
@@ -721,13 +726,13 @@ Limits
    * - nmos_mirror_error_mid
      - mirror_ratio.n_error_mid_pct
      - +2.10% to +2.69%
-     - 0 to 5.5%
-     - 2.0 times the worst corner
+     - 0 to 3.5%
+     - 30% above the worst corner
    * - pmos_mirror_error_mid
      - mirror_ratio.p_error_mid_pct
      - +0.49% to +0.97%
-     - 0 to 2.3%
-     - 2.4 times the worst corner
+     - 0 to 1.26%
+     - 30% above the worst corner
    * - nmos_mirror_sigma
      - sigma of mirror_ratio.n_error_pct, 40 samples
      - 5.6%
@@ -736,10 +741,12 @@ Limits
    * - pmos_mirror_sigma
      - sigma of mirror_ratio.p_error_pct, 40 samples
      - 1.93%
-     - at most 6.6%
-     - 3.4 times
+     - at most 2.6%
+     - 35%
 
-The matched rows catch a wrong finger count or a swapped pin, each of which moves the ratio by 25% or more, and the 0.2% allows the DC solver's tolerance (the testbench sets reltol to 1e-6). The rows at VDD/2 were set at 2.5 times the worst corner of the first hand figures (+2.21% for the NMOS and +0.93% for the PMOS at L = 2 um), and their lower bound of 0 holds the sign. The sigma rows were set at 1.5 times the first hand figures, 28% for 40 samples and a further 20% for gm/I (1.28 x 1.2 = 1.5).
+The matched rows catch a wrong finger count or a swapped pin, each of which moves the ratio by 25% or more, and the 0.2% allows the DC solver's tolerance (the testbench sets reltol to 1e-6). The rows at VDD/2 allow 30% above the worst corner of the hand figures, the tolerance of the comparison below, and their lower bound of 0 holds the sign. A mirror with half the output resistance doubles its error at VDD/2 and fails both rows: the PMOS would read 1.30% at tt and 1.95% at ff_cold against at most 1.26%, and the NMOS 5.1% at tt and 5.7% at ff_cold against at most 3.5%. The PMOS sigma row allows 35% above its hand figure, 2.5 standard errors of a 40-sample estimate (28%) and 5% for the sensitivity S. A mirror with twice the mismatch reads about 3.6% and fails it. The NMOS sigma row allows 50%, from the first hand figure's margin for gm/I, and a doubled mismatch (11.2%) fails it too.
+
+These three rows were first written for the 2 um / 2 um PMOS drawing, at 2.5 times the worst corner at VDD/2 and 1.5 times the first sigma figures, and then allowed 0 to 5.5%, 0 to 2.3% and 6.6%. After the PMOS mirror was redrawn at 6 um they passed a mirror with twice the mismatch or half the output resistance, so they were tightened to the hand figures of the 6 um drawing.
 
 Comparison with the hand figures
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -902,6 +909,11 @@ Limits
      - 2.12 mV
      - at most 2.7 mV
      - 28%
+   * - pair_step_charge
+     - pair_step.step_charge_fc
+     - 0 (matched drawing), 0.0042 fC (extracted)
+     - -0.1 fC to +0.1 fC
+     - 0.25 fF of unmatched coupling to TAIL, see Common-mode step
 
 A missing finger on one side unbalances the currents by 25%, which is an offset of 0.25/(gm/I), about 22 mV, so the systematic row catches any asymmetry of the drawn pair. The OTA's own budget of 2.5 mV holds the pair together with its mirror load and is checked by the neuron's testbenches.
 
@@ -964,6 +976,67 @@ S1 gives the figures of E1 to within 0.1%. The slope has the hand figure's sign 
      - S3
 
 Both rows are met in E1. The threshold also enters the mobility through UA (mobmod = 0), which adds 0.3 /V to the current's sensitivity against 11.4 /V from gm/I, so the offset of a sample is 1.03 times its threshold difference, or 2.18 mV in sigma. The 200-sample figure is 1.5 standard errors above that, the schematic 40-sample figure 1.7 above and the extracted one 1.5 below. Note that the schematic's 40-sample figure lies 4% below the limit, which is judged on the extracted netlist only.
+
+Common-mode step
+^^^^^^^^^^^^^^^^
+
+In the OTA the tail node follows the inputs at every reset, so any coupling that one drain has to a moving net and the other lacks turns into differential charge at the first stage's output. The DC testbench cannot see it, because its drains are held by sources and nothing moves. benches/pair_step.sp therefore steps both gates together from 1.0 V to 1.5 V in 1 ns, with the 4 uA tail current source and the drains held at 0.5 V, integrates each drain's current less its settled value from 90 ns to 2 us, and prints
+
+    q_a_fc, q_b_fc = charge of OUTA and OUTB in fC,  step_charge_fc = q_a_fc - q_b_fc,  tail_step_v = swing of TAIL
+
+The tail rises by only 0.396 V at tt, because the body sits at VDD and the falling VSB lowers the threshold as the source rises (dVS = dVG/(1 + dVT/dVSB), with dVT/dVSB about 0.26). The devices of the two sides are identical, so they add the same charge to both drains, and the hand figure of the difference is the wiring alone,
+
+    step_charge = (C(OUTA,TAIL) - C(OUTB,TAIL)) dV(TAIL) + (C(INA,OUTA) + C(INB,OUTA) - C(INB,OUTB) - C(INA,OUTB)) dV(IN)
+
+with the capacitances of the netlist that ``signoff extract signoff/primitives.toml test_differential_pair`` writes. Couplings to VDD and VSS carry no charge, because those nets do not move.
+
+.. list-table:: Extracted couplings of the two drawings (fF)
+   :header-rows: 1
+
+   * - Coupling
+     - Mirrored drawing (A, B)
+     - One-sided drawing (A, B)
+   * - drain to TAIL
+     - 5.288, 5.288
+     - 4.854, 0.525
+   * - drain to own gate
+     - 1.358, 1.352
+     - 1.381, 1.353
+   * - drain to other gate
+     - 0.020, 0.017
+     - 0.021, 0.041
+   * - drain to VDD
+     - 1.851, 1.888
+     - 1.842, 6.426
+   * - gate to VSS
+     - 0.077, 0.077
+     - 0.084, 1.554
+   * - gate to gate
+     - 0.706
+     - 5.527
+
+The one-sided drawing is the earlier order of rails (S, DA, DB, B below, GA, GB above, each column drawn to its own rail only), which the fault patch tests/faults/pair_one_sided_rails.patch puts back. Its first drawing had no mirrored fingers and read 5.95 fF and 1.98 fF from drain to TAIL, 2.26 fF and 6.46 fF to VDD, and 0.08 fF and 1.55 fF from gate to VSS.
+
+.. list-table:: Hand figure of step_charge_fc against the testbench at tt
+   :header-rows: 1
+
+   * - Drawing
+     - Drain to TAIL term (fC)
+     - Gate terms (fC)
+     - Hand (fC)
+     - Simulated (fC)
+   * - mirrored (run E2)
+     - 0 x 0.396
+     - 0.0085 x 0.5
+     - 0.0042
+     - 0.0042
+   * - one-sided (fault patch, ``signoff sim signoff/primitives.toml pair_step --corner tt`` on its build)
+     - 4.328 x 0.396
+     - 0.0085 x 0.5
+     - 1.718
+     - 1.720
+
+The simulated figures lie within 0.1% of the hand figures, and the hand figure of a matched drawing is 0. The row pair_step_charge holds step_charge_fc within -0.1 fC to +0.1 fC at every corner. That is 0.25 fF of unmatched coupling to TAIL, a seventeenth of the one-sided drawing's figure and 24 times the mirrored drawing's residue, which comes from the gate columns' ends. The faults check of ``signoff run signoff/primitives.toml`` applies the fault patch to a copy, rebuilds the layouts and must see this row fail. In run E2 it read 1.705 fC to 1.741 fC over the five corners, against 0.0042 fC for the mirrored drawing at every corner.
 
 test_mim_array
 ~~~~~~~~~~~~~~
