@@ -1,5 +1,7 @@
 # MIM capacitor array
 
+import klayout.db as db
+
 from . import kit, magic
 from .canvas import Block, Canvas, box
 from .mos import check_count
@@ -9,6 +11,7 @@ STRAP = 0.3
 # met4 wider than 3 um needs 0.4 um to other met4
 SPACE = 0.4
 BUS = 1.0
+CHANNEL = STRAP + 2 * SPACE + kit.GRID
 
 
 def check_columns(columns):
@@ -21,15 +24,51 @@ def check_columns(columns):
         raise ValueError("columns: D names the dummy ring and can't be a group")
     if columns != columns[::-1]:
         raise ValueError(f"columns: {columns} is not symmetric, so the groups share no centroid")
+    if len(columns) % 2:
+        raise ValueError(f"columns: {columns} has a middle column, which can't be mirrored onto itself")
     return groups
+
+
+class Mirror:
+    """Column origins of the array, the right half mirrored onto the left."""
+
+    def __init__(self, count, pitch, contact):
+        self.half = count // 2
+
+        # the two middle columns face each other with their bottom contacts a channel apart
+        self.span = kit.snap(2 * (self.half - 1) * pitch + 2 * contact.right + CHANNEL)
+        self.origins = [kit.snap(i * pitch if i < self.half else self.span - (count - 1 - i) * pitch)
+                        for i in range(count)]
+
+    def mirrored(self, i):
+        return i >= self.half
+
+    def place(self, shape, i):
+        """A box drawn in the frame of one unit, moved into column i."""
+        x = self.origins[i]
+        if self.mirrored(i):
+            return box(x - shape.right, shape.bottom, x - shape.left, shape.top)
+        return box(x + shape.left, shape.bottom, x + shape.right, shape.top)
+
+
+def place_unit(canvas, unit, mirror, i, y):
+    if not mirror.mirrored(i):
+        canvas.device(unit, mirror.origins[i], y)
+        return
+
+    # Canvas places devices unmirrored, so the mirrored half reuses the cell the left half loaded
+    cell = canvas.layout.cell(unit.cell)
+    shift = db.DVector(mirror.origins[i], kit.snap(y))
+    canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, shift)))
 
 
 def mim_array(layout, name, w, l, rows, columns=("A", "B", "B", "A"), nets=None, cache=magic.DEFAULT_CACHE):
     """Units of cap_mim_m3_1 in columns of groups, one shared bottom plate and a ring of dummies.
 
-    Each group's top plates are strapped on met4 in the channel left of each of its columns.
-    The first group's bus runs above the array and the second's below. Dummies have their
-    top plate strapped to the bottom plate.
+    The right half of the array is the mirror image of the left half. Each group's top plates
+    are strapped on met4 in the channel on the outer side of each of its columns. The first
+    group's bus runs above the array and the second's below, and both span the outermost
+    straps. Dummies have their top plate strapped to the bottom plate.
     """
     columns = list(columns)
     groups = check_columns(columns)
@@ -42,51 +81,57 @@ def mim_array(layout, name, w, l, rows, columns=("A", "B", "B", "A"), nets=None,
     plate = box(*unit.body)
 
     # pitch: a strap channel between each unit's bottom contact and the next top plate
-    pitch_x = kit.snap(contact.right - top_plate.left + STRAP + 2 * SPACE + kit.GRID)
+    pitch_x = kit.snap(contact.right - top_plate.left + CHANNEL)
     pitch_y = kit.snap(plate.height() + 1.2)
     layout_columns = ["D"] + columns + ["D"]
     layout_rows = rows + 2
+    mirror = Mirror(len(layout_columns), pitch_x, contact)
     canvas = Canvas(layout, name)
 
     # units, dummies strapped to the bottom plate
     centres = {}
     for i, group in enumerate(layout_columns):
         for j in range(layout_rows):
-            x, y = i * pitch_x, j * pitch_y
-            canvas.device(unit, x, y)
+            y = j * pitch_y
+            place_unit(canvas, unit, mirror, i, y)
             dummy = group == "D" or j in (0, layout_rows - 1)
             if dummy:
-                canvas.rect("met4", box(x + top_plate.right - 0.1, y - 1.0, x + contact.left + 0.1, y + 1.0))
+                canvas.rect("met4", mirror.place(box(top_plate.right - 0.1, y - 1.0, contact.left + 0.1, y + 1.0), i))
             else:
                 centres.setdefault(group, []).append((i, j))
 
     # shared bottom plate
-    sheet = box(bottom_plate.left, bottom_plate.bottom,
-                (len(layout_columns) - 1) * pitch_x + bottom_plate.right, (layout_rows - 1) * pitch_y + bottom_plate.top)
+    ends = [mirror.place(bottom_plate, i) for i in (0, len(layout_columns) - 1)]
+    sheet = box(min(end.left for end in ends), bottom_plate.bottom,
+                max(end.right for end in ends), (layout_rows - 1) * pitch_y + bottom_plate.top)
     canvas.rect("met3", sheet)
     block = Block(canvas.cell, sheet)
     block.add(nets["BOT"], "met3", sheet)
 
-    # straps and buses
+    # straps
     upper_bus = (layout_rows - 1) * pitch_y + max(top_plate.top, contact.top) + SPACE + 0.3
     lower_bus = min(top_plate.bottom, contact.bottom) - SPACE - 0.3
+    strap_left = top_plate.left - SPACE - STRAP
+    straps = []
     for index, group in enumerate(groups):
-        strap_columns = sorted({i for i, _ in centres[group]})
-        lefts = []
-        for i in strap_columns:
-            x = i * pitch_x + top_plate.left - SPACE - STRAP
-            lefts.append(x)
+        for i in sorted({i for i, _ in centres[group]}):
             ys = [j * pitch_y for k, j in centres[group] if k == i]
             if index == 0:
-                canvas.rect("met4", box(x, min(ys) - 0.5, x + STRAP, upper_bus))
+                strap = box(strap_left, min(ys) - 0.5, strap_left + STRAP, upper_bus)
             else:
-                canvas.rect("met4", box(x, lower_bus, x + STRAP, max(ys) + 0.5))
+                strap = box(strap_left, lower_bus, strap_left + STRAP, max(ys) + 0.5)
+            straps.append(canvas.rect("met4", mirror.place(strap, i)))
             for y in ys:
-                canvas.rect("met4", box(x, y - 0.5, i * pitch_x + top_plate.left + 0.3, y + 0.5))
+                canvas.rect("met4", mirror.place(box(strap_left, y - 0.5, top_plate.left + 0.3, y + 0.5), i))
+
+    # buses of one length, so neither group carries more wire than the other
+    left = min(strap.left for strap in straps)
+    right = max(strap.right for strap in straps)
+    for index, group in enumerate(groups):
         if index == 0:
-            bus = box(min(lefts), upper_bus, max(lefts) + STRAP, upper_bus + BUS)
+            bus = box(left, upper_bus, right, upper_bus + BUS)
         else:
-            bus = box(min(lefts), lower_bus - BUS, max(lefts) + STRAP, lower_bus)
+            bus = box(left, lower_bus - BUS, right, lower_bus)
         canvas.rect("met4", bus)
         block.add(nets[group], "met4", bus)
 

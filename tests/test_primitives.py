@@ -201,7 +201,7 @@ def test_mim_array_counts(layout, cache):
     assert set(block.ports) == {"A", "B", "BOT"}
 
 
-@pytest.mark.parametrize("columns", [["A", "B"], ["A", "B", "C", "B", "A"], ["D", "A", "D"], [], ["A", ""]])
+@pytest.mark.parametrize("columns", [["A", "B"], ["A", "B", "C", "B", "A"], ["D", "A", "D"], ["A", "B", "A"], [], ["A", ""]])
 def test_mim_array_refuses_bad_columns(columns):
     with pytest.raises(ValueError, match="columns"):
         check_columns(columns)
@@ -211,3 +211,34 @@ def test_mim_array_refuses_bad_columns(columns):
 def test_mim_array_row_limits(layout, cache, rows):
     with pytest.raises(ValueError, match="rows"):
         mim_array(layout, "caps_bad", 2, 2, rows, cache=cache)
+
+
+def group_met4(layout, block, net):
+    """The merged met4 of one group, found from its bus."""
+    met4 = db.Region(block.cell.begin_shapes_rec(layout.layer(71, 20))).merged()
+    bus = block.port(net, "met4").shape
+    return met4.interacting(db.Region(bus.to_itype(layout.dbu)))
+
+
+@pytest.mark.parametrize("rows", [1, 4])
+def test_mim_array_straps_mirror_about_the_centre(layout, cache, rows):
+    block = mim_array(layout, f"caps_{rows}", 5, 5, rows, cache=cache)
+    sheet = block.port("BOT", "met3").shape
+    axis = round((sheet.left + sheet.right) / layout.dbu)
+    mirror = db.Trans(db.Trans.M90, db.Vector(axis, 0))
+    areas = {}
+    for group in ("A", "B"):
+        print(f"rows {rows}, group {group}: met4 against its mirror image")
+        met4 = group_met4(layout, block, group)
+        assert met4.count() == 1
+        assert (met4 ^ met4.transformed(mirror)).is_empty()
+        areas[group] = met4.area()
+    assert areas["A"] == areas["B"]
+
+
+def test_mim_array_buses_are_one_length(layout, cache):
+    block = mim_array(layout, "caps_buses", 5, 5, 4, cache=cache)
+    a, b = (block.port(group, "met4").shape for group in ("A", "B"))
+    assert (a.left, a.right) == (b.left, b.right)
+    assert a.bottom > b.top
+
