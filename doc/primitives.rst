@@ -106,7 +106,7 @@ The fingers are placed ABBA, repeated, so the two sides share one centroid (four
 MIM array
 ---------
 
-The mim_array primitive places cap_mim_m3_1 units in columns of two groups, A B B A, with a ring of dummy units around them. All units share one met3 bottom plate (BOT). The top plates of each group are strapped on met4 in a channel beside each of its columns, and group A's bus runs above the array while group B's runs below, so the straps never cross. Each dummy has its top plate strapped to the bottom plate.
+The mim_array primitive places cap_mim_m3_1 units in columns of two groups, A B B A, with a ring of dummy units around them. All units share one met3 bottom plate (BOT). The right half of the array, units included, is drawn as the mirror image of the left half, so the column order must have an even count. The top plates of each column are strapped on met4 in the channel on the column's outer side, the left in the left half and the right in the right half. Group A's bus runs above the array and group B's below, so the straps never cross, and both buses span the outermost straps, so each group carries the same met4. Each dummy has its top plate strapped to the bottom plate.
 
 .. list-table:: mim_array (xschem/mim_array.sym)
    :header-rows: 1
@@ -166,7 +166,7 @@ Each test cell is covered by the thick-oxide marker, holds its devices inside a 
 
 .. figure:: img/test_mim_array.png
 
-   test_mim_array: group A strapped up to its bus, group B down to its bus.
+   test_mim_array: group A strapped up to its bus, group B down to its bus, the right half the mirror image of the left.
 
 To render a picture again, run ``klayout -zz -r doc/render.py -rd gds=build/gds/CELL.gds -rd png=doc/img/CELL.png``.
 
@@ -972,6 +972,49 @@ Groups A and B each hold eight 5 x 5 um units of cap_mim_m3_1 on the shared bott
 
 The model of one unit is a single capacitor, C = CA (w + dw)(l + dw), with no series resistance and no voltage or temperature coefficient, so the imaginary part of the current is exactly 2 pi f C at any frequency. Capacitance from BOT to the substrate returns through VSS and is not counted in either group.
 
+Wiring
+^^^^^^
+
+The array is drawn with its right half as the mirror image of its left half, so the met4 of each group is symmetric about the vertical centre line. The strap of every column runs in the channel on its outer side, between the top plates of its own units and the bottom contact of the next column outward, so every strap of both groups has the same nearest neighbours: a BOT contact 0.405 um away on one side and its own top plates on the other. Group A's bus runs above the array and group B's below. Both buses span the outermost straps, 30.50 um, and both lie 0.64 um beyond the edge of the bottom plate and 0.6 um inside the ptap ring.
+
+Before the straps were mirrored, every column was drawn the same way round with its strap on its left, and each bus spanned only its own group's straps, 22.95 um for A and 7.85 um for B. The 15.1 um of extra bus on A was what made the groups unequal, not the side of the straps. The table gives the capacitances of the netlist that ``signoff extract signoff/primitives.toml test_mim_array`` writes after ``make layouts``, for the committed drawing, for the translated drawing of the fault below, and for two trial drawings that were extracted the same way but not committed.
+
+.. list-table:: Extracted wiring of test_mim_array (fF)
+   :header-rows: 1
+
+   * - Drawing
+     - A to BOT
+     - B to BOT
+     - A to VSS
+     - B to VSS
+     - BOT to VSS
+   * - mirrored, buses of one length (committed)
+     - 37.46
+     - 37.47
+     - 2.03
+     - 2.02
+     - 33.58
+   * - translated, each bus over its own straps (fault)
+     - 36.92
+     - 35.83
+     - 1.61
+     - 0.64
+     - 34.32
+   * - translated, buses of one length (trial)
+     - 36.92
+     - 36.92
+     - 1.61
+     - 1.47
+     - 33.91
+   * - mirrored, each bus over its own straps (trial)
+     - 37.46
+     - 36.38
+     - 2.03
+     - 1.19
+     - 33.99
+
+A to B is 0.066 fF in all four. With the buses at one length the translated straps match to 0.001 fF, while mirrored straps with each bus over its own straps stay 1.08 fF apart. The capacitance to VSS grows mostly with the length of bus beside the ptap ring, and it does not enter the figures, because VSS, A and B are all at AC ground in the testbench. In the committed drawing B has 0.0026 fF more to BOT than A. Two differences of surroundings are left that the column order A B B A makes unavoidable: A's straps leave its bus at the ends and B's nearer the middle, and beyond the bottom contact next to a strap lies a dummy column for A and an A column for B.
+
 Hand figures
 ^^^^^^^^^^^^
 
@@ -992,26 +1035,26 @@ Hand figures
      - 0.150
      - 53.05
      - 424.4
-     - 461.3, 460.2
-     - +0.236
+     - 461.9, 461.9
+     - -0.0006
    * - ss_hot
      - high
      - 2.23
      - 0.245
      - 61.35
      - 490.8
-     - 527.7, 526.6
-     - +0.206
+     - 528.3, 528.3
+     - -0.0005
    * - ff_cold
      - low
      - 1.78
      - 0.055
      - 45.48
      - 363.9
-     - 400.8, 399.7
-     - +0.272
+     - 401.4, 401.4
+     - -0.0006
 
-The wiring is the capacitance from each group's met4 straps to the met3 bottom plate in the netlist that ``signoff extract signoff/primitives.toml`` writes, 36.92 fF for A and 35.83 fF for B (8.7% of the group). It is the same at every corner, because the extraction is made once. The schematic has no wiring, so its groups are equal and its mismatch is 0.
+The wiring is the extracted capacitance from each group's met4 to the met3 bottom plate, 37.46 fF for A and 37.47 fF for B (8.8% of the group), from the table above. It is the same at every corner, because the extraction is made once. The hand mismatch is 0 for the matched groups plus the residual of the drawing, -0.0026 fF over the mean of the two groups. The schematic has no wiring, so its groups are equal and its mismatch is 0.
 
 A unit's relative sigma is 4.7e-3 / 5.15 = 0.091%. On the extracted netlist each unit draws its own number, so a group has 0.091%/sqrt(8) = 0.032% and the difference of two groups 0.046%, diluted to 0.042% by the wiring. On the schematic each group is one draw, so the difference has 0.129%.
 
@@ -1028,26 +1071,31 @@ Limits
      - Allowance
    * - mim_cap_a
      - mim_match.cap_a_ff
-     - 363.9 fF (ff_cold, schematic) to 527.7 fF (ss_hot, extracted)
+     - 363.9 fF (ff_cold, schematic) to 528.3 fF (ss_hot, extracted)
      - 356 fF to 545 fF
      - 2% below, 3% above
    * - mim_cap_b
      - mim_match.cap_b_ff
-     - 363.9 fF to 526.6 fF
+     - 363.9 fF to 528.3 fF
      - 356 fF to 545 fF
      - 2% below, 3% above
    * - mim_mismatch
      - mim_match.mismatch_pct
-     - 0 (schematic) to +0.27% (extracted, ff_cold)
-     - -0.5% to +0.5%
-     - 0.23%, about 1 fF more of unmatched strap
+     - 0 (schematic), -0.0006% (extracted)
+     - -0.1% to +0.1%
+     - 0.1%, 0.40 fF of unmatched wiring at ff_cold
    * - mim_mismatch_sigma
      - sigma of mim_match.mismatch_pct, 40 samples
      - 0.042% (extracted)
      - at most 0.06%
      - 43%
 
-The 3% above the top figure leaves room for 17 fF more of strap, about 200 um2 of met4 over met3 at 84 aF/um2. A group with one unit missing is 12% low against the other, which the mismatch row catches at every corner. The mismatch limit holds the difference of the two groups' straps to about 2.3 fF.
+The 3% above the top figure leaves room for 17 fF more wiring, about 200 um2 of met4 over met3 at 84 aF/um2. Twice the present wiring, 74.9 fF a group, reads 565.7 fF at ss_hot and fails mim_cap_a and mim_cap_b. A group with one unit missing is 12% low against the other, which mim_mismatch catches at every corner. The mismatch limit holds the unmatched wiring of the two groups to 0.40 fF at ff_cold and 0.53 fF at ss_hot. The translated drawing, 1.09 fF apart, fails it at every corner (see Fault). Twice the extracted sigma, 0.092%, fails mim_mismatch_sigma. Only mim_mismatch was tightened, from its earlier -0.5% to +0.5%, because each of the other three rows already fails when its error is doubled.
+
+Fault
+^^^^^
+
+The patch tests/faults/mim_translated_straps.patch draws the array translated again, with every column the same way round, its strap on its left, and each bus over its own group's straps only. It reproduces the drawing the array had before the straps were mirrored, shape for shape. ``signoff run signoff/primitives.toml`` applies it in a copy of the project, runs ``make layouts`` and expects the row mim_mismatch to fail. The mirror tests of mim_array in tests/test_primitives.py fail on the same drawing.
 
 Comparison with the hand figures
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1057,32 +1105,34 @@ The simulated cap_a_ff and cap_b_ff must lie within 2% of the hand figures at ev
 Results
 ^^^^^^^
 
-.. list-table:: test_mim_array, hand figures against runs S1 and E1
+The extracted figures come from run M1, ``signoff run signoff/primitives.toml -j 2`` on the mirrored drawing, which ended SIGNOFF PASS with 16 of 16 spec items met and 1 of 1 faults caught. The schematic figures are those of run S1.
+
+.. list-table:: test_mim_array, hand figures against runs S1 and M1
    :header-rows: 1
 
    * - Corner
      - Hand, schematic (fF)
      - cap_a_ff, cap_b_ff (S1)
      - Hand, extracted A, B (fF)
-     - cap_a_ff, cap_b_ff (E1)
-     - mismatch_pct (E1)
+     - cap_a_ff, cap_b_ff (M1)
+     - mismatch_pct (M1)
    * - tt, sf, fs
      - 424.4
      - 424.36, 424.36
-     - 461.3, 460.2
-     - 461.28, 460.19
-     - 0.236
+     - 461.9, 461.9
+     - 461.82, 461.83
+     - -0.00056
    * - ss_hot
      - 490.8
      - 490.78, 490.78
-     - 527.7, 526.6
-     - 527.70, 526.61
-     - 0.206
+     - 528.3, 528.3
+     - 528.24, 528.25
+     - -0.00049
    * - ff_cold
      - 363.9
      - 363.88, 363.88
-     - 400.8, 399.7
-     - 400.80, 399.71
-     - 0.272
+     - 401.4, 401.4
+     - 401.34, 401.34
+     - -0.00065
 
-The sigma of mismatch_pct over 40 samples at tt is 0.0429% on the extracted netlist (E1, hand 0.042%) and 0.121% on the schematic (S1 and S2, hand 0.129%). Every capacitance lies within 0.1% of its hand figure, and all four rows are met in E1. The schematic figure misses mim_mismatch_sigma, as the missing mult predicts (see Mismatch in PDK facts).
+In M1 the fault was caught by mim_mismatch at every corner, from +0.206% (ss_hot) to +0.272% (ff_cold). The sigma of mismatch_pct over 40 samples at tt is 0.0461% on the extracted netlist (M1, hand 0.042%), 0.9 standard errors above the hand figure, and 0.121% on the schematic (S1 and S2, hand 0.129%). The translated drawing gave 0.0429% in run E1. The extracted netlist of the mirrored drawing lists the units in another order, so the same seed gives each unit another draw. Every capacitance lies within 0.01% of its hand figure, and all four rows are met in M1. The schematic figure misses mim_mismatch_sigma, as the missing mult predicts (see Mismatch in PDK facts).
