@@ -1,7 +1,5 @@
 # MIM capacitor array
 
-import klayout.db as db
-
 from . import kit, magic
 from .canvas import Block, Canvas, box
 from .mos import check_count
@@ -51,17 +49,6 @@ class Mirror:
         return box(x + shape.left, shape.bottom, x + shape.right, shape.top)
 
 
-def place_unit(canvas, unit, mirror, i, y):
-    if not mirror.mirrored(i):
-        canvas.device(unit, mirror.origins[i], y)
-        return
-
-    # Canvas places devices unmirrored, so the mirrored half reuses the cell the left half loaded
-    cell = canvas.layout.cell(unit.cell)
-    shift = db.DVector(mirror.origins[i], kit.snap(y))
-    canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, shift)))
-
-
 def mim_array(layout, name, w, l, rows, columns=("A", "B", "B", "A"), nets=None, cache=magic.DEFAULT_CACHE):
     """Units of cap_mim_m3_1 in columns of groups, one shared bottom plate and a ring of dummies.
 
@@ -93,7 +80,7 @@ def mim_array(layout, name, w, l, rows, columns=("A", "B", "B", "A"), nets=None,
     for i, group in enumerate(layout_columns):
         for j in range(layout_rows):
             y = j * pitch_y
-            place_unit(canvas, unit, mirror, i, y)
+            canvas.device(unit, mirror.origins[i], y, mirror=mirror.mirrored(i))
             dummy = group == "D" or j in (0, layout_rows - 1)
             if dummy:
                 canvas.rect("met4", mirror.place(box(top_plate.right - 0.1, y - 1.0, contact.left + 0.1, y + 1.0), i))
