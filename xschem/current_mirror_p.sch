@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {PMOS mirror 1:ratio with end dummies} -400 -400 0 0 0.4 0.4 {}
+T {With dummies=0, give the instance schematic=current_mirror_p_no_dummies.sch} -400 -360 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=IN sim_pinnumber=1}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=OUT sim_pinnumber=2}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=S sim_pinnumber=3}

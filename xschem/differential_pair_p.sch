@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {PMOS pair, common centroid ABBA} -400 -400 0 0 0.4 0.4 {}
+T {With dummies=0, give the instance schematic=differential_pair_p_no_dummies.sch} -400 -360 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=DA sim_pinnumber=1}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=DB sim_pinnumber=2}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=GA sim_pinnumber=3}

@@ -9,8 +9,12 @@ out=$root/build/netlist
 : "${PDK_ROOT:=/opt/pdk}"
 export PDK_ROOT
 
+if [ "${1:-}" = "-o" ] && [ $# -ge 2 ]; then
+    out=$2
+    shift 2
+fi
 if [ $# -eq 0 ]; then
-    echo "usage: $0 CELL... (writes build/netlist/CELL.spice from xschem/CELL.sch)" >&2
+    echo "usage: $0 [-o FOLDER] CELL|SHEET.sch... (writes FOLDER/CELL.spice from xschem/CELL.sch; FOLDER is build/netlist unless given)" >&2
     exit 2
 fi
 if [ ! -f "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" ]; then
@@ -75,9 +79,37 @@ undefined_cells() {
         }' "$1"
 }
 
+# List primitive instances whose dummies value does not fit their schematic.
+# With dummies = 0 the dummy device gets mult = 0, which stops ngspice, so such
+# an instance must use the no_dummies variant, and only it.
+dummies_mismatch() {
+    awk '
+        function take(card,    n, i, k, word, cell, count) {
+            gsub(/'"'"'[^'"'"']*'"'"'/, "", card)
+            gsub(/\{[^}]*\}/, "", card)
+            n = split(card, word, /[ \t]+/)
+            if (tolower(word[1]) !~ /^x/) return
+            for (i = n; i > 1 && index(word[i], "=") > 0; i--) {}
+            cell = tolower(word[i])
+            count = ""
+            for (k = i + 1; k <= n; k++)
+                if (tolower(word[k]) ~ /^dummies=/) count = substr(word[k], 9)
+            if (cell ~ /^(current_mirror|differential_pair)_[np]$/ && count ~ /^[0.]+$/ && count + 0 == 0)
+                printf "%s sets dummies=%s on %s, whose dummy device then has mult=0; give %s schematic=%s_no_dummies.sch\n", word[1], count, cell, word[1], cell
+            if (cell ~ /^(current_mirror|differential_pair)_[np]_no_dummies$/ && !(count ~ /^[0.]+$/ && count + 0 == 0))
+                printf "%s uses %s, which has no dummy device, with dummies=%s\n", word[1], cell, (count == "" ? "unset" : count)
+        }
+        /^\+/ { card = card " " substr($0, 2); next }
+        { take(card); card = $0 }
+        END { take(card) }' "$1"
+}
+
 status=0
 for cell in "$@"; do
-    sheet=$here/$cell.sch
+    case $cell in
+        *.sch) sheet=$cell; cell=$(basename "$cell" .sch) ;;
+        *) sheet=$here/$cell.sch ;;
+    esac
     netlist=$state/$cell.spice
     echo "netlist: $cell"
     : >"$state/log"
@@ -114,7 +146,13 @@ for cell in "$@"; do
         fail "$cell.spice uses undefined subcircuits: $undefined"
         continue
     fi
+    mismatch=$(dummies_mismatch "$netlist")
+    if [ -n "$mismatch" ]; then
+        echo "$mismatch" >>"$state/log"
+        fail "$cell.spice has a dummies value that its primitive's schematic can't take"
+        continue
+    fi
     mv "$netlist" "$out/$cell.spice"
-    echo "netlist: wrote build/netlist/$cell.spice ($opened subcircuits)"
+    echo "netlist: wrote $out/$cell.spice ($opened subcircuits)"
 done
 exit $status
