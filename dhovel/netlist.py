@@ -12,6 +12,10 @@ PRIMITIVES = {
     "guard_ring_p", "guard_ring_n",
 }
 
+# Primitives with a dummy device, and the suffix of their variant without it
+DUMMY_PRIMITIVES = {"current_mirror_n", "current_mirror_p", "differential_pair_n", "differential_pair_p"}
+NO_DUMMIES = "_no_dummies"
+
 # Whole-number parameters and their least value
 COUNTS = {"fingers": 1, "ratio": 1, "rows": 1, "dummies": 0}
 
@@ -61,7 +65,19 @@ class Netlist:
         return found
 
     def instances_of(self, top, cell):
-        return [inst for inst in self.subckt(top).instances if inst.cell.lower() == cell.lower()]
+        wanted = cell.lower()
+        return [inst for inst in self.subckt(top).instances
+                if wanted in (inst.cell.lower(), primitive_of(inst.cell))]
+
+
+def primitive_of(cell):
+    """The primitive that a subcircuit name stands for, its no_dummies variant included, else None."""
+    name = cell.lower()
+    if name in PRIMITIVES:
+        return name
+    if name.endswith(NO_DUMMIES) and name[:-len(NO_DUMMIES)] in DUMMY_PRIMITIVES:
+        return name[:-len(NO_DUMMIES)]
+    return None
 
 
 def number(text):
@@ -254,7 +270,8 @@ def primitive_sizes(path, top):
     netlist = read_netlist(path)
     sizes = {}
     for inst in netlist.subckt(top).instances:
-        if inst.cell.lower() not in PRIMITIVES:
+        name = primitive_of(inst.cell)
+        if name is None:
             continue
         primitive = netlist.subckt(inst.cell, inst.line)
         declared = {key.lower(): key for key in primitive.params}
@@ -267,5 +284,21 @@ def primitive_sizes(path, top):
                 raise netlist.error(
                     inst.line, f"{inst.name} sets {key}, which {primitive.name} does not declare (it has: {known})")
             values[declared[key.lower()]] = value_of(netlist, inst.line, key, text)
-        sizes[inst.name] = (primitive.name, values)
+
+        # Match the dummies value to the schematic's dummy device
+        if name in DUMMY_PRIMITIVES:
+            key = declared.get("dummies", "dummies")
+            variant = primitive.name.lower() != name
+            if variant:
+                values.setdefault(key, 0.0)
+            dummies = values.get(key)
+            if dummies == 0 and not variant:
+                raise netlist.error(
+                    inst.line, f"{inst.name} sets dummies=0 on {primitive.name}, whose dummy device then has mult=0; "
+                               f"give {inst.name} schematic={name}{NO_DUMMIES}.sch")
+            if dummies != 0 and variant:
+                raise netlist.error(
+                    inst.line, f"{inst.name} uses {primitive.name}, which has no dummy device, "
+                               f"with dummies={dummies:g}")
+        sizes[inst.name] = (name, values)
     return sizes

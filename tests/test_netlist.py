@@ -152,7 +152,7 @@ def test_both_orders(tmp_path):
 
 @pytest.mark.parametrize("setting, good", [
     ("fingers=1", True), ("fingers=0", False), ("fingers=2.5", False),
-    ("dummies=0", True), ("dummies=-1", False),
+    ("dummies=0", False), ("dummies=-1", False),
     ("ratio=1", True), ("ratio=0.999", False),
     ("W=0.001", True), ("W=0", False), ("L=-0.5", False),
 ])
