@@ -36,7 +36,7 @@ class Design:
             raise NetlistError(f"{self.path}: {self.top} has {len(found)} instances of {cell}, expected one")
         instance = found[0]
         self.drawn.add(instance.name)
-        pins = self.netlist.subckt(cell).ports
+        pins = self.netlist.subckt(instance.cell, instance.line).ports
         return dict(zip(pins, instance.nets)), self.sizes[instance.name][1]
 
     def ring_net(self, kind):

@@ -71,6 +71,22 @@ def test_mirror_finger_count_follows_ratio(folders):
     assert sum(1 for _ in row.each_inst()) == 2 + 6 + 2
 
 
+def test_mirror_without_dummies_from_its_own_subcircuit(folders):
+    netlists, gds = folders
+    path = netlists / "test_current_mirror.spice"
+    text = path.read_text()
+    dummy = next(line for line in text.splitlines(keepends=True) if line.startswith("XDUM B B B B sky130_fd_pr__nfet"))
+    following = text[text.index(dummy) + len(dummy):].splitlines(keepends=True)[0]
+    edit(path,
+         ("current_mirror_n W=2 L=2 fingers=2 ratio=2 dummies=1", "current_mirror_n_no_dummies W=2 L=2 fingers=2 ratio=2 dummies=0"),
+         (".subckt current_mirror_n IN", ".subckt current_mirror_n_no_dummies IN"),
+         (dummy + following, ""))
+    print("building test_current_mirror with only the no-dummy NMOS subcircuit")
+    layout = read(cells.build("test_current_mirror", netlists, gds))
+    row = layout.cell("test_current_mirror_n")
+    assert sum(1 for _ in row.each_inst()) == 2 + 4
+
+
 def test_two_instances_of_one_primitive_fail(folders):
     netlists, gds = folders
     path = netlists / "test_mim_array.spice"
