@@ -93,6 +93,8 @@ The fingers are placed ABBA, repeated, so the two sides share one centroid (four
 
 The pair is wired so that both sides see the same neighbours. Every second active finger is mirrored, so each drain contact faces its own source on one side and the other side's drain on the other, and each dummy shows its outer contact to the row's end. Below the row the rails run S, DA, DB, S and then the body rail B, so each drain rail lies between a source rail and the other drain. Above the row the gate rails are shielded by source rails (S, GA, S, GB, S), which are tied down to the first source rail by a met1 strap at each end of the row. The columns of both drains are drawn down to the farther drain rail and those of both gates up to the farther gate rail, so every drain column crosses the other drain's rail and every gate column the other gate's rail. The drawing is mirror-symmetric about the centre of the row. When B is the same net as S, no separate body rail is drawn.
 
+A row without dummies needs its own schematic, because the dummy device of the primitive schematic would then have mult = 0, and the PDK's mismatch term divides by mult (ngspice stops with "delvto = -nan"). Each mirror and pair has a second schematic without the dummy device, for example xschem/current_mirror_n_no_dummies.sch, and an instance with no dummies names it beside its size (``dummies=0 schematic=current_mirror_n_no_dummies.sch``). xschem then writes the subcircuit current_mirror_n_no_dummies, which the layout generator reads as current_mirror_n with dummies = 0. xschem 3.4.7 cannot pick the schematic from the value of dummies by itself, so xschem/netlist.sh refuses an instance with dummies = 0 on the schematic with the dummy, or with dummies of 1 or more on the schematic without it, and the netlist reader refuses both as well.
+
 .. list-table:: Pins of the MOS primitives
    :header-rows: 1
 
