@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
+This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. Rows P1 to P7 come from a reading of the primitives with their extracted netlists and 300-sample mismatch runs, and from trying the README on a fresh clone with an empty HOME, as a new user would. A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - Degrades rate_error at ss_hot and 2 nA.
      - Count junction leakage on VSUM as a line of the rate budget, and keep the switch drains small.
      - Partly: the row switch_leakage of signoff/primitives.toml holds the switch's leakage to at most 20 pA at every corner (12.1 pA at ss_hot). Open in signoff/pending as lif_neuron:spec:rate_error: neuron_rate at ss_hot and 2 nA.
+   * - P1
+     - The README's first command, ``make``, passed on a fresh clone with an empty HOME, but ``make test`` stopped with "No module named pytest", because the Makefile's default python3 had klayout and numpy and no pytest. CI hid it by making its own virtual environment.
+     - Blocks set-up by a new user.
+     - The Makefile makes .venv and installs the package with its test dependencies there when .venv is missing or older than pyproject.toml, and uses it by default. .ci/run calls ``make build`` and ``make test`` as written, with no interpreter of its own, before it runs sign-off. The README says where PDK_ROOT is looked for, what build/ holds, what each verdict means and how long each command takes, and names the sizer, the neuron, models/, lef/ and OpenVAF as coming.
+     - ``make`` and then ``make test`` on a fresh clone with an empty HOME and nothing else typed, and .ci/run on a fresh clone (both run for this change, see the README's timings).
+   * - P2
+     - The differential pair's rails ran S, DA, DB, B below the row and GA, GB above it, so the two sides had different neighbours. Extracted from test_differential_pair: drain to TAIL 5.95 fF (A) against 1.98 fF (B), drain to VDD 2.26 fF against 6.46 fF, gate to VSS 0.08 fF against 1.55 fF, and 5.5 fF from gate to gate. pair_offset is a DC test with both drains held and read 0.000 mV at all 11 crossing corners. In the OTA the tail node follows every reset step, so the imbalance becomes differential charge at every firing.
+     - Degrades the OTA's reset and offset.
+     - Every second finger of the pair is mirrored, the drain rails lie between two source rails (S, DA, DB, S, B), the gate rails are shielded by source rails (S, GA, S, GB, S), and the columns of both drains and of both gates are drawn to the same length. Extracted: drain to TAIL 5.288 fF on both sides, gate to VSS 0.077 fF on both, and 0.71 fF from gate to gate. A new row, pair_step_charge, holds the difference of the drains' charge from a 0.5 V common-mode step within 0.1 fC, against a hand figure of 0 for the matched drawing.
+     - The row pair_step_charge (testbench pair_step, 0.0042 fC at every corner in ``signoff run signoff/primitives.toml``), the fault tests/faults/pair_one_sided_rails.patch that it catches at 1.70 to 1.74 fC, and tests/test_pair.py (rail order, equal crossings of both drain and both gate rails, mirror symmetry of the drawing).
+   * - P3
+     - Every MIM strap ran in the channel left of its column, so the routing repeated by translation, and group A's bus was 22.95 um long against 7.85 um for B. Extracted: A to BOT 36.92 fF against 35.83 fF for B, a systematic mismatch of +0.236%, 5.6 times the random sigma (0.043%). The row mim_mismatch allowed 0.5%.
+     - Degrades the match of any capacitor pair built from the array.
+     - The right half of the array is the mirror image of the left, each strap runs on the outer side of its column, and both buses span the outermost straps. A and B to BOT now differ by 0.0026 fF (-0.0006%). The row mim_mismatch is tightened from 0.5% to 0.1%, which the translated drawing fails at every corner by a factor of 2 or more.
+     - The row mim_mismatch in ``signoff run signoff/primitives.toml``, the fault tests/faults/mim_translated_straps.patch that it catches at +0.206% to +0.272%, and the tests test_mim_array_straps_mirror_about_the_centre and test_mim_array_buses_are_one_length.
+   * - P4
+     - ``differential_pair(..., S='TAIL', B='TAIL')`` raised "a net is listed twice", because the pair listed its body rail without the check the mirror has, and every n-well ring was tied to VDD in the test cell generator. The OTA's PMOS input pair needs its own n-well on its common source: at ss_hot a pair with its body at VDD leaves the tail source about 0.74 V, and the tie gains about 0.26 V of VSG.
+     - Blocks the OTA's input pair.
+     - The pair draws no separate body rail when B is the source net. A ring takes any net, and each test cell takes its rings' nets from the TIE pins of the ring instances in its netlist and ties to a ring the source and body rails that carry its net. A missing ring, two rings of one kind or a ring that the layout does not draw is refused.
+     - The tests test_pair_with_body_on_its_source, test_mirror_with_body_on_its_source, test_guard_ring_takes_any_net, test_pair_ring_takes_its_net_from_the_netlist, test_pair_ring_on_vdd_leaves_tail_untied, test_missing_ring_fails and test_two_rings_of_one_kind_fail. A test cell with the pair's well on TAIL is not signed off yet; the OTA will be.
+   * - P5
+     - dummies = 0 was inside the documented range of 0 to 4, but the schematic then wrote a dummy instance with mult = 0, and ngspice stopped with "delvto = -nan".
+     - Blocks any block with a dummy-free mirror or pair.
+     - Each mirror and pair has a second schematic without the dummy device, which an instance with dummies = 0 names (``schematic=current_mirror_n_no_dummies.sch``). xschem 3.4.7 cannot choose it from the value of dummies, so xschem/netlist.sh and the netlist reader refuse dummies = 0 on the schematic with the dummy, and dummies of 1 or more on the one without it.
+     - tests/test_schematics.py: test sheets netlisted by xschem, an ngspice operating point at tt and tt_mm with finite currents in both mirrors and the pair, the refused sheets, and a layout built without dummies. tests/test_cells.py::test_mirror_without_dummies_from_its_own_subcircuit.
+   * - P6
+     - interdigitate() accepted patterns with two centroids: 1:1 gave R O (centroids 0 and 1), 3 reference and 1 output fingers gave centroids 2.33 and 2.67, 1 and 3 gave 1.0 and 1.67. A 1:1 NMOS mirror load with one finger a side, as an OTA may use, lands on exactly this case.
+     - Degrades the offset of any mirror with two odd counts.
+     - Two counts share a centroid in one row only when they are not both odd, so interdigitate() refuses two odd counts with a ValueError that says why and suggests an even count (for example 2 and 2 for a 1:1 mirror). The other counts keep their mirror-symmetric patterns.
+     - tests/test_primitives.py: test_interdigitate_every_pair_up_to_16 (every pair from 1 to 16 both ways round, counts, symmetry, equal centroids and spread, with the refused pairs exactly the 64 with two odd counts), test_interdigitate_over_the_mirror_range and test_mirror_refuses_odd_fingers_with_odd_ratio.
+   * - P7
+     - pmos_mirror_sigma allowed 6.6% against 2.00% over 300 samples, and pmos_mirror_error_mid allowed 2.3% against 0.46% to 0.98% at the corners, so a mirror with twice the mismatch or half the output resistance passed both. The rows had been written for the 2 um drawing of the PMOS mirror.
+     - Degrades every later row that relies on the primitives' rows.
+     - Both rows are tightened to the hand figures of the 6 um drawing with their allowances: pmos_mirror_sigma to 2.6% (1.93% by hand, 35% above it), pmos_mirror_error_mid to 1.26% (0.97% by hand at the worst corner, 30% above it). Every other row was checked the same way: nmos_mirror_error_mid passed a doubled error at most corners and is tightened from 5.5% to 3.5%, mim_mismatch is tightened under P3, and a doubled error fails each of the others.
+     - The tightened rows in ``signoff run signoff/primitives.toml`` and in the crossing run runs/primitives_crossings.md, and the limits of the primitives guide, which give each row's doubled-error figure.

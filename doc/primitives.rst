@@ -329,6 +329,9 @@ The figures of the results tables come from these runs on the layouts in build/g
    * - E1
      - ``signoff run signoff/primitives.toml -j 3``
      - extracted, five corners and 40 mismatch samples at tt (SIGNOFF PASS, 16 of 16 spec items met)
+   * - E2
+     - ``signoff run signoff/primitives.toml -j 3``
+     - extracted, the drawings of this guide, five corners and 40 mismatch samples at tt (SIGNOFF PASS, 17 of 17 spec items met, 2 of 2 faults caught)
    * - S1
      - ``signoff sim signoff/primitives.toml mirror_ratio pair_offset mim_match --schematic -j 3``
      - xschem, five corners and the rows' 40 mismatch samples at tt
@@ -342,7 +345,7 @@ The figures of the results tables come from these runs on the layouts in build/g
      - ``signoff sim signoff/primitives.toml guard_ring_switch --schematic -j 3``
      - xschem, five corners
 
-S1 runs the 40 samples that the sigma rows ask for, so S1 and S2 printed the same figures. Both exit 1, because the row mim_mismatch_sigma is missed on the schematic for the reason given in Mismatch. The corner figures of S1 and E1 agree to within 0.1% for the mirrors and the pair. The MIM figures differ by the extracted wiring. The on-resistances of S4 equal those of E1, because the primitive schematics set nrd and nrs to the kit's default of 0.14/W squares, which is what the extracted netlist leaves them at.
+E1 was run on the earlier drawings, in which the pair had one-sided rails and the MIM straps repeated by translation. E2 gives the same figures as E1 for test_guard_ring, test_current_mirror and every figure of benches/pair_offset.sp, sigma included, so the results of those cells cite E1. S1 runs the 40 samples that the sigma rows ask for, so S1 and S2 printed the same figures. Both exit 1, because the row mim_mismatch_sigma is missed on the schematic for the reason given in Mismatch. The corner figures of S1 and E1 agree to within 0.1% for the mirrors and the pair. The MIM figures differ by the extracted wiring. The on-resistances of S4 equal those of E1, because the primitive schematics set nrd and nrs to the kit's default of 0.14/W squares, which is what the extracted netlist leaves them at.
 
 test_guard_ring
 ~~~~~~~~~~~~~~~
@@ -1182,17 +1185,17 @@ The simulated cap_a_ff and cap_b_ff must lie within 2% of the hand figures at ev
 Results
 ^^^^^^^
 
-The extracted figures come from run M1, ``signoff run signoff/primitives.toml -j 2`` on the mirrored drawing, which ended SIGNOFF PASS with 16 of 16 spec items met and 1 of 1 faults caught. The schematic figures are those of run S1.
+The extracted figures come from run E2 on the mirrored drawing. The schematic figures are those of run S1.
 
-.. list-table:: test_mim_array, hand figures against runs S1 and M1
+.. list-table:: test_mim_array, hand figures against runs S1 and E2
    :header-rows: 1
 
    * - Corner
      - Hand, schematic (fF)
      - cap_a_ff, cap_b_ff (S1)
      - Hand, extracted A, B (fF)
-     - cap_a_ff, cap_b_ff (M1)
-     - mismatch_pct (M1)
+     - cap_a_ff, cap_b_ff (E2)
+     - mismatch_pct (E2)
    * - tt, sf, fs
      - 424.4
      - 424.36, 424.36
@@ -1212,4 +1215,4 @@ The extracted figures come from run M1, ``signoff run signoff/primitives.toml -j
      - 401.34, 401.34
      - -0.00065
 
-In M1 the fault was caught by mim_mismatch at every corner, from +0.206% (ss_hot) to +0.272% (ff_cold). The sigma of mismatch_pct over 40 samples at tt is 0.0461% on the extracted netlist (M1, hand 0.042%), 0.9 standard errors above the hand figure, and 0.121% on the schematic (S1 and S2, hand 0.129%). The translated drawing gave 0.0429% in run E1. The extracted netlist of the mirrored drawing lists the units in another order, so the same seed gives each unit another draw. Every capacitance lies within 0.01% of its hand figure, and all four rows are met in M1. The schematic figure misses mim_mismatch_sigma, as the missing mult predicts (see Mismatch in PDK facts).
+In E2 the fault was caught by mim_mismatch at every corner, from +0.206% (ss_hot) to +0.272% (ff_cold). The sigma of mismatch_pct over 40 samples at tt is 0.0461% on the extracted netlist (E2, hand 0.042%), 0.9 standard errors above the hand figure, and 0.121% on the schematic (S1 and S2, hand 0.129%). The translated drawing gave 0.0429% in run E1. The extracted netlist of the mirrored drawing lists the units in another order, so the same seed gives each unit another draw. Every capacitance lies within 0.01% of its hand figure, and all four rows are met in E2. The schematic figure misses mim_mismatch_sigma, as the missing mult predicts (see Mismatch in PDK facts).

@@ -1,12 +1,12 @@
 # Crossings of the primitive test cells
 
-The testbenches of the primitive test cells were run once outside CI at the crossings of the operating range as well as at the five locked corners. The crossing corners are defined in runs/crossings/corners.toml: slow and cold (ss_cold), fast and hot at low supply (ff_hot), passives against transistors (ss_hot_caplow, ff_cold_caphigh), and the skewed corners at the opposite temperatures (sf_hot, fs_cold). Every row was met at every corner on the extracted netlists.
+The testbenches of the primitive test cells were run once outside CI at the crossings of the operating range as well as at the five locked corners. The crossing corners are defined in runs/crossings/corners.toml: slow and cold (ss_cold), fast and hot at low supply (ff_hot), passives against transistors (ss_hot_caplow, ff_cold_caphigh), and the skewed corners at the opposite temperatures (sf_hot, fs_cold). Every row was met at every corner on the extracted netlists. The run was made again after the pair was rewired and the MIM array mirrored, with the new row pair_step_charge and the tightened rows, on the drawings that `signoff run signoff/primitives.toml` signs off.
 
 Command, from the project's root after `make build`:
 
-    signoff run runs/crossings/primitives_crossings.toml --only spec -j 2
+    signoff run runs/crossings/primitives_crossings.toml --only spec -j 3
 
-It ended `PASS spec 16 of 16 items passed` and `SIGNOFF PARTIAL primitives_crossings` (only spec was run). The table below is the run's spec/table.md.
+It ended `PASS spec 17 of 17 items passed` and `SIGNOFF PARTIAL primitives_crossings` (only spec was run). The table below is the run's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -15,16 +15,17 @@ It ended `PASS spec 16 of 16 items passed` and `SIGNOFF PARTIAL primitives_cross
 | NMOS drain current with the gate at 0 V, source at 1.0 V, drain at 2.0 V | at most 20 | 12.124 | pA | ff_hot | 0.0019984 | 12.124 | met |
 | NMOS 1:2 ratio error, 1 uA in, output held at the diode voltage | at least -0.2, at most 0.2 | 7.939e-10 | % | sf_hot | -7.6735e-10 | 7.939e-10 | met |
 | PMOS 1:2 ratio error, 1 uA in, output held at the diode voltage | at least -0.2, at most 0.2 | 6.2044e-10 | % | sf | -5.9388e-10 | 6.2044e-10 | met |
-| NMOS 1:2 ratio error, 1 uA in, output at VDD/2 | at least 0, at most 5.5 | 1.7963 | % | ss_cold | 1.7963 | 2.8972 | met |
-| PMOS 1:2 ratio error, 1 uA in, output at VDD/2 | at least 0, at most 2.3 | 0.20676 | % | ss_cold | 0.20676 | 1.0543 | met |
+| NMOS 1:2 ratio error, 1 uA in, output at VDD/2 | at least 0, at most 3.5 | 2.8972 | % | sf_hot | 1.7963 | 2.8972 | met |
+| PMOS 1:2 ratio error, 1 uA in, output at VDD/2 | at least 0, at most 1.26 | 1.0543 | % | fs_cold | 0.20676 | 1.0543 | met |
 | Sigma of the NMOS ratio error, 40 mismatch samples | at most 8.4 | 5.8394 | % | tt, sigma of 40 samples | 5.8394 | 5.8394 | met |
-| Sigma of the PMOS ratio error, 40 mismatch samples | at most 6.6 | 1.8135 | % | tt, sigma of 40 samples | 1.8135 | 1.8135 | met |
+| Sigma of the PMOS ratio error, 40 mismatch samples | at most 2.6 | 1.8135 | % | tt, sigma of 40 samples | 1.8135 | 1.8135 | met |
 | PMOS pair input offset, tail 4 uA, inputs at 1.0 V, drains held at 0.5 V | at least -0.2, at most 0.2 | 0 | mV | tt | 0 | 0 | met |
 | Sigma of the PMOS pair input offset, 40 mismatch samples | at most 2.7 | 1.8052 | mV | tt, sigma of 40 samples | 1.8052 | 1.8052 | met |
-| Capacitance of group A (8 units of 5 x 5 um) to BOT, with its wiring | at least 356, at most 545 | 527.7 | fF | ss_hot | 400.8 | 527.7 | met |
-| Capacitance of group B (8 units of 5 x 5 um) to BOT, with its wiring | at least 356, at most 545 | 526.61 | fF | ss_hot | 399.71 | 526.61 | met |
-| Difference of groups A and B over their mean | at least -0.5, at most 0.5 | 0.2718 | % | ff_cold | 0.20637 | 0.2718 | met |
-| Sigma of the A to B difference, 40 mismatch samples | at most 0.06 | 0.042944 | % | tt, sigma of 40 samples | 0.042944 | 0.042944 | met |
+| Difference of the two drains' charge from a 0.5 V common-mode step on both gates, tail 4 uA | at least -0.1, at most 0.1 | 0.004245 | fC | fs | 0.004243 | 0.004245 | met |
+| Capacitance of group A (8 units of 5 x 5 um) to BOT, with its wiring | at least 356, at most 545 | 528.24 | fF | ss_hot | 401.34 | 528.24 | met |
+| Capacitance of group B (8 units of 5 x 5 um) to BOT, with its wiring | at least 356, at most 545 | 528.25 | fF | ss_hot | 401.34 | 528.25 | met |
+| Difference of groups A and B over their mean | at least -0.1, at most 0.1 | -0.00064783 | % | ff_cold | -0.00064783 | -0.0004922 | met |
+| Sigma of the A to B difference, 40 mismatch samples | at most 0.06 | 0.046051 | % | tt, sigma of 40 samples | 0.046051 | 0.046051 | met |
 
 Per-corner values of the run:
 
@@ -107,6 +108,8 @@ pmos_mirror_error_mid,ss_hot_caplow,0.45527860858,%,layout
 pmos_mirror_error_mid,ff_cold_caphigh,0.97694494527,%,layout
 pmos_mirror_error_mid,sf_hot,0.39640072302,%,layout
 pmos_mirror_error_mid,fs_cold,1.0542955443,%,layout
+nmos_mirror_sigma,"tt, sigma of 40 samples",5.839372967572624,%,layout
+pmos_mirror_sigma,"tt, sigma of 40 samples",1.8135382372907753,%,layout
 pair_offset,tt,0.0,mV,layout
 pair_offset,ss_hot,0.0,mV,layout
 pair_offset,ff_cold,0.0,mV,layout
@@ -118,37 +121,50 @@ pair_offset,ss_hot_caplow,0.0,mV,layout
 pair_offset,ff_cold_caphigh,0.0,mV,layout
 pair_offset,sf_hot,0.0,mV,layout
 pair_offset,fs_cold,0.0,mV,layout
-mim_cap_a,tt,461.2826,fF,layout
-mim_cap_a,ss_hot,527.701446,fF,layout
-mim_cap_a,ff_cold,400.797676,fF,layout
-mim_cap_a,sf,461.2826,fF,layout
-mim_cap_a,fs,461.2826,fF,layout
-mim_cap_a,ss_cold,527.701446,fF,layout
-mim_cap_a,ff_hot,400.797676,fF,layout
-mim_cap_a,ss_hot_caplow,400.797676,fF,layout
-mim_cap_a,ff_cold_caphigh,527.701446,fF,layout
-mim_cap_a,sf_hot,461.2826,fF,layout
-mim_cap_a,fs_cold,461.2826,fF,layout
-mim_cap_b,tt,460.1947,fF,layout
-mim_cap_b,ss_hot,526.613546,fF,layout
-mim_cap_b,ff_cold,399.709776,fF,layout
-mim_cap_b,sf,460.1947,fF,layout
-mim_cap_b,fs,460.1947,fF,layout
-mim_cap_b,ss_cold,526.613546,fF,layout
-mim_cap_b,ff_hot,399.709776,fF,layout
-mim_cap_b,ss_hot_caplow,399.709776,fF,layout
-mim_cap_b,ff_cold_caphigh,526.613546,fF,layout
-mim_cap_b,sf_hot,460.1947,fF,layout
-mim_cap_b,fs_cold,460.1947,fF,layout
-mim_mismatch,tt,0.23612084638,%,layout
-mim_mismatch,ss_hot,0.20637096281,%,layout
-mim_mismatch,ff_cold,0.27180259154,%,layout
-mim_mismatch,sf,0.23612084638,%,layout
-mim_mismatch,fs,0.23612084638,%,layout
-mim_mismatch,ss_cold,0.20637096281,%,layout
-mim_mismatch,ff_hot,0.27180259154,%,layout
-mim_mismatch,ss_hot_caplow,0.27180259154,%,layout
-mim_mismatch,ff_cold_caphigh,0.20637096281,%,layout
-mim_mismatch,sf_hot,0.23612084638,%,layout
-mim_mismatch,fs_cold,0.23612084638,%,layout
+pair_offset_sigma,"tt, sigma of 40 samples",1.8051512656554398,mV,layout
+pair_step_charge,tt,0.004244,fC,layout
+pair_step_charge,ss_hot,0.004244,fC,layout
+pair_step_charge,ff_cold,0.004244,fC,layout
+pair_step_charge,sf,0.004244,fC,layout
+pair_step_charge,fs,0.004245,fC,layout
+pair_step_charge,ss_cold,0.004244,fC,layout
+pair_step_charge,ff_hot,0.004243,fC,layout
+pair_step_charge,ss_hot_caplow,0.004244,fC,layout
+pair_step_charge,ff_cold_caphigh,0.004244,fC,layout
+pair_step_charge,sf_hot,0.004244,fC,layout
+pair_step_charge,fs_cold,0.004244,fC,layout
+mim_cap_a,tt,461.8245,fF,layout
+mim_cap_a,ss_hot,528.243346,fF,layout
+mim_cap_a,ff_cold,401.339576,fF,layout
+mim_cap_a,sf,461.8245,fF,layout
+mim_cap_a,fs,461.8245,fF,layout
+mim_cap_a,ss_cold,528.243346,fF,layout
+mim_cap_a,ff_hot,401.339576,fF,layout
+mim_cap_a,ss_hot_caplow,401.339576,fF,layout
+mim_cap_a,ff_cold_caphigh,528.243346,fF,layout
+mim_cap_a,sf_hot,461.8245,fF,layout
+mim_cap_a,fs_cold,461.8245,fF,layout
+mim_cap_b,tt,461.8271,fF,layout
+mim_cap_b,ss_hot,528.245946,fF,layout
+mim_cap_b,ff_cold,401.342176,fF,layout
+mim_cap_b,sf,461.8271,fF,layout
+mim_cap_b,fs,461.8271,fF,layout
+mim_cap_b,ss_cold,528.245946,fF,layout
+mim_cap_b,ff_hot,401.342176,fF,layout
+mim_cap_b,ss_hot_caplow,401.342176,fF,layout
+mim_cap_b,ff_cold_caphigh,528.245946,fF,layout
+mim_cap_b,sf_hot,461.8271,fF,layout
+mim_cap_b,fs_cold,461.8271,fF,layout
+mim_mismatch,tt,-0.000562982839,%,layout
+mim_mismatch,ss_hot,-0.0004921961859,%,layout
+mim_mismatch,ff_cold,-0.0006478283563,%,layout
+mim_mismatch,sf,-0.000562982839,%,layout
+mim_mismatch,fs,-0.000562982839,%,layout
+mim_mismatch,ss_cold,-0.0004921961859,%,layout
+mim_mismatch,ff_hot,-0.0006478283563,%,layout
+mim_mismatch,ss_hot_caplow,-0.0006478283563,%,layout
+mim_mismatch,ff_cold_caphigh,-0.0004921961859,%,layout
+mim_mismatch,sf_hot,-0.000562982839,%,layout
+mim_mismatch,fs_cold,-0.000562982839,%,layout
+mim_mismatch_sigma,"tt, sigma of 40 samples",0.04605093431343194,%,layout
 ```
