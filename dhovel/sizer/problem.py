@@ -1,0 +1,290 @@
+# Sizing problem files
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dhovel import kit
+
+TYPES = ("current", "voltage", "width", "length", "resistor", "capacitor")
+SENSES = ("min", "max")
+
+# Parameter ranges that the kit's models allow, um
+# The nulling resistor is a triode thick-oxide device, so its length obeys the length bins.
+BINS = {
+    "width": (kit.MOS_W_MIN, kit.MOS_W_MAX),
+    "length": (kit.MOS_L_MIN, kit.MOS_L_MAX),
+    "resistor": (kit.MOS_L_MIN, kit.MOS_L_MAX),
+    "capacitor": (kit.MIM_SIDE_MIN, kit.MIM_SIDE_MAX),
+}
+
+# Names that ngspice reads as functions or that the engine sets itself
+RESERVED = {
+    "vdd", "temper", "ln", "log", "log10", "exp", "sqrt", "sin", "cos", "tan", "asin", "acos", "atan",
+    "sinh", "cosh", "tanh", "abs", "sgn", "int", "nint", "floor", "ceil", "min", "max", "pow", "pwr",
+    "u", "u2", "uramp", "gauss", "agauss", "unif", "aunif", "limit", "ternary_fcn", "db", "mag", "ph",
+    "real", "imag", "pi", "e", "boltz", "echarge", "kelvin", "planck", "vt",
+}
+
+PROBLEM_KEYS = {"name", "template", "limits", "corners", "parameter", "figure"}
+PARAMETER_KEYS = {"name", "type", "min", "max", "bias", "unit", "about"}
+FIGURE_KEYS = {"name", "sense", "bound", "unit", "about"}
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "params"}
+
+# Nominal corner of a problem that names no limits file
+NOMINAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}
+
+
+class ProblemError(ValueError):
+    """A problem file that cannot be run."""
+
+
+@dataclass(frozen=True)
+class Parameter:
+    name: str
+    type: str
+    low: float
+    high: float
+    bias: bool
+    unit: str = ""
+
+    def value(self, u):
+        """Physical value of a normalized logarithmic coordinate."""
+        return self.low * (self.high / self.low) ** min(max(u, 0.0), 1.0)
+
+    def unit_of(self, value):
+        return math.log(value / self.low) / math.log(self.high / self.low)
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    sense: str
+    bound: float
+    unit: str = ""
+
+    def shortfall(self, value):
+        """Normalized shortfall, zero when the bound is met."""
+        gap = self.bound - value if self.sense == "min" else value - self.bound
+        return max(gap, 0.0) / abs(self.bound)
+
+    def ratio(self, value):
+        """Value over bound, inverted for an upper bound, so 1 or more meets it."""
+        if self.sense == "min":
+            return value / self.bound
+        return self.bound / value if value > 0 else -math.inf
+
+    def worse(self, first, second):
+        if self.sense == "min":
+            return min(first, second)
+        return max(first, second)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typical"
+    cap: str = "typical"
+    params: tuple = ()
+
+
+@dataclass
+class Problem:
+    name: str
+    path: Path
+    template: Path
+    parameters: list
+    figures: list
+    corners: list = field(default_factory=list)
+
+    @property
+    def size(self):
+        return len(self.parameters)
+
+    def values(self, point):
+        """Parameter values of a normalized point, by name."""
+        return {parameter.name: parameter.value(u) for parameter, u in zip(self.parameters, point)}
+
+    def point(self, values):
+        return [parameter.unit_of(values[parameter.name]) for parameter in self.parameters]
+
+    def distance(self, figures):
+        """Sum of normalized shortfalls; a point without figures is infinitely far."""
+        if figures is None:
+            return math.inf
+        return sum(figure.shortfall(figures[figure.name]) for figure in self.figures)
+
+    def ratio(self, figures):
+        """Worst ratio of a figure to its bound."""
+        if figures is None:
+            return -math.inf
+        return min(figure.ratio(figures[figure.name]) for figure in self.figures)
+
+    def worst(self, by_corner):
+        """Each figure's worst value over the corners, or None when any corner has none."""
+        if any(figures is None for figures in by_corner):
+            return None
+        worst = {}
+        for figure in self.figures:
+            values = [figures[figure.name] for figures in by_corner]
+            best = values[0]
+            for value in values[1:]:
+                best = figure.worse(best, value)
+            worst[figure.name] = best
+        return worst
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ProblemError(f"{where}: key '{key}' must be a number")
+    return float(value)
+
+
+def _text(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, str) or not value:
+        raise ProblemError(f"{where}: key '{key}' must be a non-empty string")
+    return value
+
+
+def _known(table, keys, where):
+    for key in table:
+        if key not in keys:
+            raise ProblemError(f"{where}: unknown key '{key}'")
+
+
+def _required(table, keys, where):
+    for key in keys:
+        if key not in table:
+            raise ProblemError(f"{where}: missing key '{key}'")
+
+
+def _name(table, where, seen):
+    name = _text(table, "name", where)
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise ProblemError(f"{where}: key 'name' = {name!r} must be lower case letters, digits and _")
+    if name in seen:
+        raise ProblemError(f"{where}: key 'name' = {name!r} is used twice")
+    seen.add(name)
+    return name
+
+
+def _parameter(table, index, seen):
+    where = f"parameter {index + 1}"
+    if not isinstance(table, dict):
+        raise ProblemError(f"{where}: must be a table")
+    _known(table, PARAMETER_KEYS, where)
+    _required(table, ("name", "type", "min", "max", "bias"), where)
+    name = _name(table, where, seen)
+    where = f"parameter {name}"
+    if name in RESERVED:
+        raise ProblemError(f"{where}: key 'name' = {name!r} is an ngspice function or a name the engine sets")
+    kind = _text(table, "type", where)
+    if kind not in TYPES:
+        raise ProblemError(f"{where}: key 'type' = {kind!r} is not one of {', '.join(TYPES)}")
+    low, high = _number(table, "min", where), _number(table, "max", where)
+    if not 0 < low < high:
+        raise ProblemError(f"{where}: keys 'min' and 'max' must satisfy 0 < min < max")
+    if kind in BINS:
+        first, last = BINS[kind]
+        if low < first or high > last:
+            raise ProblemError(f"{where}: keys 'min' and 'max' ({low:g} to {high:g} um) leave the kit's "
+                               f"model bins for a {kind} ({first:g} to {last:g} um)")
+    if not isinstance(table["bias"], bool):
+        raise ProblemError(f"{where}: key 'bias' must be true or false")
+    return Parameter(name, kind, low, high, table["bias"], str(table.get("unit", "")))
+
+
+def _figure(table, index, seen):
+    where = f"figure {index + 1}"
+    if not isinstance(table, dict):
+        raise ProblemError(f"{where}: must be a table")
+    _known(table, FIGURE_KEYS, where)
+    _required(table, ("name",), where)
+    name = _name(table, where, seen)
+    where = f"figure {name}"
+    _required(table, ("bound", "sense"), where)
+    sense = table["sense"]
+    if sense not in SENSES:
+        raise ProblemError(f"{where}: key 'sense' = {sense!r} must be 'min' (at least) or 'max' (at most)")
+    bound = _number(table, "bound", where)
+    if bound == 0:
+        raise ProblemError(f"{where}: key 'bound' must not be zero, because shortfalls are divided by it")
+    return Figure(name, sense, bound, str(table.get("unit", "")))
+
+
+def _corners(data, path):
+    names = data.get("corners", ["tt"])
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise ProblemError("problem: key 'corners' must be a non-empty list of corner names")
+    if len(set(names)) != len(names):
+        raise ProblemError("problem: key 'corners' names a corner twice")
+    if "limits" not in data:
+        if names != ["tt"]:
+            raise ProblemError("problem: key 'corners' needs key 'limits', the locked limits file that defines them")
+        return [Corner(**NOMINAL)]
+    limits = (path.parent / _text(data, "limits", "problem")).resolve()
+    if not limits.is_file():
+        raise ProblemError(f"problem: key 'limits' names {limits}, which does not exist")
+    try:
+        table = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ProblemError(f"problem: key 'limits' names {limits}, which is not TOML: {error}") from None
+    defined = {}
+    for entry in table.get("corner", []):
+        _known(entry, CORNER_KEYS, f"{limits.name}: corner")
+        defined[entry["name"]] = entry
+    corners = []
+    for name in names:
+        if name not in defined:
+            raise ProblemError(f"problem: key 'corners' names {name!r}, which {limits.name} does not define")
+        entry = defined[name]
+        params = tuple(sorted((entry.get("params") or {}).items()))
+        corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              entry.get("res", "typical"), entry.get("cap", "typical"), params))
+    return corners
+
+
+def _check_template(template, parameters):
+    text = template.read_text()
+    if not re.search(r"^\s*\.control\b", text, re.M | re.I) or not re.search(r"^\s*\.endc\b", text, re.M | re.I):
+        raise ProblemError(f"problem: key 'template' names {template.name}, which has no .control block")
+    defined = set()
+    for line in re.findall(r"^\s*\.param\s+(.*)$", text, re.M | re.I):
+        defined.update(name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", line))
+    for parameter in parameters:
+        if parameter.name not in defined:
+            raise ProblemError(f"parameter {parameter.name}: the template {template.name} has no .param for it")
+
+
+def load(path):
+    """Read and check a problem file; nothing is run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ProblemError(f"problem: {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ProblemError(f"problem: {path} is not TOML: {error}") from None
+    _known(data, PROBLEM_KEYS, "problem")
+    _required(data, ("name", "template", "parameter", "figure"), "problem")
+    name = _text(data, "name", "problem")
+    template = path.parent / _text(data, "template", "problem")
+    if not template.is_file():
+        raise ProblemError(f"problem: key 'template' names {template}, which does not exist")
+    for key in ("parameter", "figure"):
+        if not isinstance(data[key], list) or not data[key]:
+            raise ProblemError(f"problem: key '{key}' must be a non-empty array of tables ([[{key}]])")
+    seen = set()
+    parameters = [_parameter(table, index, seen) for index, table in enumerate(data["parameter"])]
+    named = set()
+    figures = [_figure(table, index, named) for index, table in enumerate(data["figure"])]
+    corners = _corners(data, path)
+    _check_template(template, parameters)
+    return Problem(name, path, template, parameters, figures, corners)
