@@ -1,0 +1,331 @@
+# Batch ngspice evaluation engine
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dhovel import kit
+
+# Lines that void the point whose block they appear in
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|not parsed|no internal deck|could not find a valid modelname|"
+                   r"skipped|ignored|timestep too small|simulation\(s\) aborted|measure .* failed|failed!|"
+                   r"no such (vector|variable)|is not available|invalid", re.I)
+
+# Lines after which ngspice holds no circuit, so the process must be restarted
+LOST = re.compile(r"not parsed|no internal deck", re.I)
+
+MARK = "DHV"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class EngineError(RuntimeError):
+    """A worker crashed or printed results that cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Task:
+    """One ngspice process's share of a batch: a corner's circuit, the template's body and the points."""
+    circuit: str
+    body: str
+    figures: tuple
+    names: tuple
+    points: tuple
+    indices: tuple
+    timeout: float = 3600
+
+
+@dataclass
+class Outcome:
+    """Figures by point index, None where a point has no fresh result."""
+    figures: dict = field(default_factory=dict)
+    reasons: dict = field(default_factory=dict)
+    processes: int = 0
+
+
+# Kit model header
+
+def _section(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise kit.KitError(f"kit: {path} has no section {name!r}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(corner):
+    """Model cards of a corner, with the corner's own passive files in place of the typical ones."""
+    library = kit.kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise kit.KitError(f"kit: no model library at {library}")
+    text = "\n".join(_section(library, corner.process))
+    if (corner.res, corner.cap) != ("typical", "typical"):
+        for old in ("res_nom", "cap_nom", "res_typical__cap_typical"):
+            if old not in text:
+                raise kit.KitError(f"kit: section {corner.process} names no {old} file to replace")
+
+        # The kit pairs its passive corners with typical transistors only, so they are swapped in here
+        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    for path in re.findall(r"^\.include (\S+)", text, re.M):
+        if not Path(path).is_file():
+            raise kit.KitError(f"kit: corner {corner.name} needs {path}, which does not exist")
+    lines = [text, f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in corner.params]
+    return "\n".join(lines)
+
+
+# Template deck
+
+def split_template(text):
+    """The circuit lines and the .control body of a template deck, without its title and .end."""
+    circuit, body, inside = [], [], False
+    for line in text.split("\n")[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif inside:
+            body.append(line)
+        elif word != ".end":
+            circuit.append(line)
+    return "\n".join(circuit), "\n".join(body)
+
+
+def tasks(problem, corner, points, indices, chunks):
+    """Split one corner's points into at most `chunks` tasks."""
+    circuit, body = split_template(problem.template.read_text())
+    circuit = f"* dhovel sizer: {problem.name} at {corner.name}\n{header(corner)}\n{circuit}"
+    names = tuple(parameter.name for parameter in problem.parameters)
+    figures = tuple(figure.name for figure in problem.figures)
+    size = max(1, math.ceil(len(points) / max(chunks, 1)))
+    result = []
+    for start in range(0, len(points), size):
+        chunk = points[start:start + size]
+        result.append(Task(circuit, body, figures, names,
+                           tuple(tuple(float(point[name]) for name in names) for point in chunk),
+                           tuple(indices[start:start + size])))
+    return result
+
+
+def deck(task, first):
+    """The task's deck from its point `first` on, with a control loop over the points."""
+    lines = [task.circuit, ".control", "setplot const"]
+
+    # Parameter values as vectors in the constant plot, which destroy all leaves alone
+    for column, name in enumerate(task.names):
+        values = " ".join(f"{point[column]:.12g}" for point in task.points[first:])
+        lines.append(f"compose dhv_{name} values {values}")
+    indices = " ".join(str(index) for index in task.indices[first:])
+    lines += [f"compose dhv_index values {indices}", "let dhv_k = 0", f"repeat {len(task.points) - first}",
+              "let dhv_i = dhv_index[dhv_k]", f"echo {MARK}_BEGIN $&dhv_i", "destroy all"]
+    lines += [f"unlet {name}" for name in task.figures]
+    for name in task.names:
+        lines += [f"let dhv_v = dhv_{name}[dhv_k]", f"alterparam {name} = $&dhv_v"]
+    lines += ["reset", task.body]
+    lines += [f"echo {MARK} $&dhv_i {name} = $&{name}" for name in task.figures]
+    lines += [f"echo {MARK}_END $&dhv_i", "let dhv_k = dhv_k + 1", "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(text, task, first):
+    """Figures of each point from a run's output, and whether the circuit was lost on the way.
+
+    Returns (figures, reasons, next): points the output never finished are left for the next process,
+    which starts at index `next` of the task.
+    """
+    figures, reasons = {}, {}
+    expected = list(task.indices[first:])
+    position, current, values, errors = 0, None, {}, []
+    for line in text.split("\n"):
+        begin = re.match(rf"{MARK}_BEGIN\s+(\S+)\s*$", line)
+        end = re.match(rf"{MARK}_END\s+(\S+)\s*$", line)
+        value = re.match(rf"{MARK}\s+(\S+)\s+(\w+)\s*=\s*(.*?)\s*$", line)
+        if begin:
+            index = _index(begin[1])
+            if current is not None or position >= len(expected) or index != expected[position]:
+                raise EngineError(f"stale output: point {index} began where point "
+                                  f"{expected[position] if position < len(expected) else 'none'} was due")
+            current, values, errors = index, {}, []
+        elif end or value:
+            index = _index((end or value)[1])
+            if index != current:
+                raise EngineError(f"stale output: a line of point {index} inside point {current}")
+            if value:
+                name, number = value[2], value[3]
+                if name not in task.figures or name in values:
+                    raise EngineError(f"stale output: point {index} printed {name} twice or unasked")
+                if re.fullmatch(NUMBER, number) and math.isfinite(float(number)):
+                    values[name] = float(number)
+                else:
+                    errors.append(f"{name} has no value")
+            else:
+                missing = [name for name in task.figures if name not in values]
+                if errors or missing:
+                    figures[index] = None
+                    reasons[index] = "; ".join(errors + [f"{name} missing" for name in missing])[:300]
+                else:
+                    figures[index] = values
+                position, current = position + 1, None
+                if any(LOST.search(error) for error in errors):
+                    return figures, reasons, first + position
+        elif current is not None and ERROR.search(line):
+            errors.append(line.strip())
+    if current is not None:
+        figures[current] = None
+        reasons[current] = "; ".join(errors + ["the process ended inside this point"])[:300]
+        position += 1
+    return figures, reasons, first + position
+
+
+def _index(word):
+    try:
+        return int(float(word))
+    except ValueError:
+        raise EngineError(f"stale output: point index {word!r} is not a number") from None
+
+
+def spiceinit(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+
+
+def run_task(task, folder):
+    """Run a task in its own folder, restarting ngspice after any point that loses the circuit."""
+    folder = Path(folder)
+    spiceinit(folder)
+    program = shutil.which("ngspice")
+    if not program:
+        raise EngineError("ngspice is not on PATH")
+    buffer = [shutil.which("stdbuf"), "-oL", "-eL"] if shutil.which("stdbuf") else []
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    outcome, first = Outcome(), 0
+    while first < len(task.points):
+        path = folder / "batch.sp"
+        path.write_text(deck(task, first))
+        try:
+            run = subprocess.run([*buffer, program, "-b", path.name], cwd=folder, env=environment, text=True,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=task.timeout)
+        except subprocess.TimeoutExpired:
+            raise EngineError(f"ngspice ran past {task.timeout:g} s in {folder}") from None
+        (folder / "batch.log").write_text(run.stdout)
+        outcome.processes += 1
+        figures, reasons, after = parse(run.stdout, task, first)
+        if after == first:
+            raise EngineError(f"ngspice exited with status {run.returncode} before its first point in {folder}; "
+                              f"see {folder / 'batch.log'}")
+        outcome.figures.update(figures)
+        outcome.reasons.update(reasons)
+        first = after
+    return outcome
+
+
+# Backends
+
+class LocalBackend:
+    """A pool of worker threads, each owning a run folder and running one ngspice process at a time."""
+
+    def __init__(self, workers=None, folder="build/sizer"):
+        self.workers = workers or os.cpu_count() or 1
+        self.folder = Path(folder)
+
+    def run(self, tasks):
+        slots = list(range(self.workers))
+
+        def work(task):
+            slot = slots.pop()
+            try:
+                return run_task(task, self.folder / f"worker{slot}")
+            finally:
+                slots.append(slot)
+
+        with ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(work, tasks))
+
+    def close(self):
+        pass
+
+
+def run_task_anywhere(task):
+    """run_task in a fresh folder of its own, for workers on other machines."""
+    folder = tempfile.mkdtemp(prefix="dhovel-sizer-")
+    try:
+        return run_task(task, folder)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+class DaskBackend:
+    """The same tasks on a dask.distributed cluster, given by its scheduler address or a Client."""
+
+    def __init__(self, client):
+        from dask.distributed import Client
+
+        self.client = client if isinstance(client, Client) else Client(client)
+        self.workers = max(1, sum(self.client.nthreads().values()))
+
+    def run(self, tasks):
+        futures = self.client.map(run_task_anywhere, tasks, pure=False)
+        return self.client.gather(futures)
+
+    def close(self):
+        self.client.close()
+
+
+# Evaluation of points over the problem's corners
+
+class Evaluator:
+    """Figures of normalized points, each the worst over the problem's corners."""
+
+    def __init__(self, problem, backend):
+        self.problem = problem
+        self.backend = backend
+        self.simulations = 0
+        self.failures = 0
+        self.reasons = []
+
+    def evaluate_values(self, values):
+        """Figures of points given by parameter values, worst over corners, None where any corner has none."""
+        corners = self.problem.corners
+        chunks = max(1, math.ceil(self.backend.workers / len(corners)))
+        indices = list(range(len(values)))
+        shares = [tasks(self.problem, corner, values, indices, chunks) for corner in corners]
+        outcomes = iter(self.backend.run([task for share in shares for task in share]))
+        by_corner = []
+        for share in shares:
+            merged = Outcome()
+            for _ in share:
+                outcome = next(outcomes)
+                merged.figures.update(outcome.figures)
+                merged.reasons.update(outcome.reasons)
+            by_corner.append(merged)
+        self.simulations += len(values) * len(corners)
+        results = []
+        for index in indices:
+            per_corner = []
+            for corner, merged in zip(corners, by_corner):
+                if index not in merged.figures:
+                    raise EngineError(f"point {index} at {corner.name} has no result and no reason")
+                per_corner.append(merged.figures[index])
+                if merged.figures[index] is None:
+                    self.reasons.append(f"{corner.name}: {merged.reasons.get(index, '')}")
+            worst = self.problem.worst(per_corner)
+            self.failures += worst is None
+            results.append(worst)
+        return results
+
+    def evaluate(self, points):
+        return self.evaluate_values([self.problem.values(point) for point in points])

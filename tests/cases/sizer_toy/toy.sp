@@ -1,0 +1,11 @@
+* Toy problem: one NMOS drain current
+.param wn=2 lg=1
+xm1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lg}
+vd d 0 {vdd}
+vg g 0 1.5
+.control
+op
+let idd_ua = -i(vd)*1e6
+print idd_ua
+.endc
+.end
