@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all build netlists layouts test signoff
+.PHONY: all build netlists layouts test signoff sizer-short
 .NOTPARALLEL:
 
 all: build signoff
@@ -24,6 +24,10 @@ layouts: $(SETUP)
 # The reader's tests compare a committed netlist with a fresh one
 test: netlists $(SETUP)
 	$(PYTHON) -m pytest -q tests
+
+# The sizer's short form, as CI runs it
+sizer-short: $(SETUP)
+	$(PYTHON) -m dhovel.sizer sizing/miller_ota.toml --seed 1 --starts 4 --iterations 5
 
 # Run every configuration before failing, so one report does not hide another
 signoff:

@@ -72,9 +72,11 @@ class Figure:
 
     def ratio(self, value):
         """Value over bound, inverted for an upper bound, so 1 or more meets it."""
+        if self.bound < 0:
+            return 1.0 - self.shortfall(value)
         if self.sense == "min":
             return value / self.bound
-        return self.bound / value if value > 0 else -math.inf
+        return self.bound / value if value > 0 else math.inf
 
     def worse(self, first, second):
         if self.sense == "min":

@@ -1,0 +1,84 @@
+# Hybrid sizer command line
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from dhovel import kit
+from dhovel.sizer import engine, hybrid, problem
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m dhovel.sizer", description="Size a circuit by the hybrid method.")
+    parser.add_argument("problem", help="problem file, sizing/NAME.toml")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the starting points and of every DE draw")
+    parser.add_argument("--starts", type=int, default=20, help="units in the group (G)")
+    parser.add_argument("--iterations", type=int, default=40, help="iterations at most (N)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    parser.add_argument("--corners", help="comma-separated subset of the problem's corners")
+    parser.add_argument("--method", choices=("type", "unified", "individual"), default="type",
+                        help="correction by parameter type (eq. 8), one for all (eq. 5) or one per parameter (eq. 7)")
+    parser.add_argument("--no-prune", action="store_true", help="keep every gradient")
+    parser.add_argument("--no-refill", action="store_true", help="leave stopped units stopped (GroupDeter)")
+    parser.add_argument("--scheduler", help="address of a dask.distributed scheduler to run the simulations on")
+    parser.add_argument("--run-dir", help="folder of the workers' run folders (default build/sizer/NAME)")
+    options = parser.parse_args(argv)
+    if options.starts < 1 or options.iterations < 1 or options.workers < 1:
+        parser.error("--starts, --iterations and --workers must be at least 1")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        sizing = problem.load(options.problem)
+        if options.corners:
+            wanted = options.corners.split(",")
+            known = {corner.name: corner for corner in sizing.corners}
+            unknown = [name for name in wanted if name not in known]
+            if unknown:
+                raise problem.ProblemError(f"--corners: {', '.join(unknown)} not among the problem's corners "
+                                           f"({', '.join(known)})")
+            sizing.corners = [known[name] for name in wanted]
+        for corner in sizing.corners:
+            engine.header(corner)
+    except (problem.ProblemError, kit.KitError) as error:
+        print(f"sizer: {error}", file=sys.stderr)
+        return 2
+
+    if options.scheduler:
+        backend = engine.DaskBackend(options.scheduler)
+    else:
+        backend = engine.LocalBackend(options.workers, options.run_dir or Path("build/sizer") / sizing.name)
+    settings = hybrid.Settings(group=options.starts, iterations=options.iterations, method=options.method,
+                               prune=not options.no_prune, refill=not options.no_refill)
+    evaluator = engine.Evaluator(sizing, backend)
+    print(f"sizer: {sizing.name}, {sizing.size} parameters, {len(sizing.figures)} figures, corners "
+          f"{', '.join(corner.name for corner in sizing.corners)}, {options.starts} units, seed {options.seed}, "
+          f"{backend.workers} workers", flush=True)
+    try:
+        result = hybrid.run(sizing, evaluator, settings, seed=options.seed)
+    except engine.EngineError as error:
+        print(f"sizer: {error}", file=sys.stderr)
+        return 1
+    finally:
+        backend.close()
+    report(sizing, result, evaluator)
+    return 0
+
+
+def report(sizing, result, evaluator):
+    print(f"sizer: best distance {result.distance:.4g} after {result.iterations} iterations and "
+          f"{evaluator.simulations} simulations ({evaluator.failures} points without a result)")
+    values = sizing.values(result.point)
+    for parameter in sizing.parameters:
+        print(f"  {parameter.name} = {values[parameter.name]:.4g} {parameter.unit}".rstrip())
+    for figure in sizing.figures:
+        value = result.figures[figure.name] if result.figures else float("nan")
+        bound = ">=" if figure.sense == "min" else "<="
+        print(f"  {figure.name} = {value:.4g} (bound {bound} {figure.bound:g} {figure.unit})".rstrip())
+
+
+if __name__ == "__main__":
+    sys.exit(main())

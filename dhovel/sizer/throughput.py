@@ -1,0 +1,63 @@
+# Throughput of batched evaluation
+
+import argparse
+import os
+import sys
+import time
+
+import numpy
+
+from dhovel.sizer import engine, problem
+
+
+def rate(function, count):
+    start = time.perf_counter()
+    function()
+    seconds = time.perf_counter() - start
+    return count / seconds, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dhovel.sizer.throughput",
+                                     description="Points per second, batched against one ngspice process per point.")
+    parser.add_argument("problem")
+    parser.add_argument("--points", type=int, default=160, help="points of each batched run")
+    parser.add_argument("--single", type=int, default=16, help="points run one ngspice process each")
+    parser.add_argument("--workers", default="1,2,4,8", help="worker counts of the scaling runs")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--run-dir", default="build/sizer/throughput")
+    options = parser.parse_args(argv)
+    sizing = problem.load(options.problem)
+    corner = sizing.corners[0]
+    sizing.corners = [corner]
+    generator = numpy.random.default_rng(options.seed)
+    points = [sizing.values(point) for point in generator.random((options.points, sizing.size))]
+    print(f"throughput: {sizing.name} at {corner.name}, {options.points} points, seed {options.seed}, "
+          f"{os.cpu_count()} cores", flush=True)
+
+    # One process per point, one at a time
+    single = engine.tasks(sizing, corner, points[:options.single], list(range(options.single)), options.single)
+    folder = os.path.join(options.run_dir, "single")
+    single_rate, seconds = rate(lambda: [engine.run_task(task, folder) for task in single], options.single)
+    print(f"one process per point: {options.single} points in {seconds:.2f} s, {single_rate:.2f} points/s", flush=True)
+
+    # Batches over 1, 2, 4 and 8 workers
+    rates = {}
+    for workers in (int(word) for word in options.workers.split(",")):
+        evaluator = engine.Evaluator(sizing, engine.LocalBackend(workers, os.path.join(options.run_dir, f"w{workers}")))
+        results = []
+        rates[workers], seconds = rate(lambda: results.extend(evaluator.evaluate_values(points)), options.points)
+        failed = sum(result is None for result in results)
+        print(f"batched, {workers} workers: {options.points} points in {seconds:.2f} s, {rates[workers]:.2f} points/s, "
+              f"{failed} without a result", flush=True)
+
+    # Ratio and scaling
+    first = min(rates)
+    print(f"ratio, batched on {first} worker against one process per point: {rates[first] / single_rate:.1f}")
+    for workers, value in rates.items():
+        print(f"scaling at {workers} workers: {value / (rates[first] * workers / first) * 100:.0f}% of linear")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
