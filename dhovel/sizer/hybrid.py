@@ -1,0 +1,134 @@
+# Hybrid sizer
+
+import math
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from dhovel.sizer.update import Settings, Unit, clip, observe, update
+
+
+@dataclass(frozen=True)
+class Record:
+    """The group after one iteration."""
+    iteration: int
+    distance: float
+    figures: dict | None
+    simulations: int
+    finished: int
+    stopped: int
+    continuing: int
+
+
+@dataclass
+class Result:
+    """Best point of a run; point and figures are None when no point had a result."""
+    point: np.ndarray | None
+    figures: dict | None
+    distance: float
+    iterations: int
+    simulations: int
+    history: list = field(default_factory=list)
+
+    @property
+    def reached(self):
+        return self.distance == 0
+
+
+def partners(index, states, rng):
+    """Two distinct DE partners for a refilled unit, or None in a group under three."""
+    if len(states) < 3:
+        return None
+    pool = [j for j, state in enumerate(states) if state == "continue" and j != index]
+
+    # fall back to the whole group when fewer than two continue
+    if len(pool) < 2:
+        pool = [j for j in range(len(states)) if j != index]
+    first, second = rng.choice(pool, size=2, replace=False)
+    return int(first), int(second)
+
+
+def mutate(point, best, first, second, rng, settings):
+    """DE mutation of eq. (15) and binomial crossover of eq. (16)."""
+    donor = point + settings.mr * (best - point) + settings.mr * (first - second)
+    cross = rng.random(len(point)) <= settings.cr
+    cross[rng.integers(len(point))] = True
+    return clip(np.where(cross, donor, point))
+
+
+def refill(index, points, states, best, rng, settings):
+    """Starting point of the new unit that replaces a stopped one."""
+    chosen = partners(index, states, rng)
+    if chosen is None or best is None:
+        return rng.random(len(points[index]))
+    first, second = chosen
+    return mutate(points[index], best, points[first], points[second], rng, settings)
+
+
+def _evaluate(evaluator, points):
+    results = evaluator.evaluate(points)
+    if len(results) != len(points):
+        raise ValueError(f"evaluation: {len(results)} results for {len(points)} points")
+    return results
+
+
+def _line(record, elapsed):
+    if record.figures is None:
+        figures = "no figures"
+    else:
+        figures = " ".join(f"{name}={value:.4g}" for name, value in record.figures.items())
+    return (f"iteration {record.iteration}: best {record.distance:.4g} ({figures}), "
+            f"finished {record.finished}, stopped {record.stopped}, continuing {record.continuing}, "
+            f"simulations {record.simulations}, {elapsed:.1f} s")
+
+
+def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
+    """Size a problem with a group of deterministic units refilled by DE (Algorithm 2).
+
+    The starting points are drawn from the seed unless starts gives them, one per unit of the group.
+    """
+    settings = settings or Settings()
+    rng = np.random.default_rng(seed)
+    if starts is None:
+        starts = rng.random((settings.group, problem.size))
+    starts = [clip(np.array(point, dtype=float)) for point in starts]
+    if len(starts) != settings.group or any(point.shape != (problem.size,) for point in starts):
+        raise ValueError(f"starts: need {settings.group} points of {problem.size} coordinates")
+
+    units = [Unit(point) for point in starts]
+    best_point, best_figures, best_distance = None, None, math.inf
+    history = []
+    clock = time.monotonic()
+
+    for iteration in range(1, settings.iterations + 1):
+        # evaluate every unit that continues
+        active = [unit for unit in units if unit.state == "continue"]
+        results = _evaluate(evaluator, [unit.point for unit in active])
+        for unit, figures in zip(active, results):
+            observe(unit, figures, problem, settings.theta)
+            if unit.distance < best_distance:
+                best_point, best_figures, best_distance = unit.point.copy(), figures, unit.distance
+        states = [unit.state for unit in units]
+        done = best_distance == 0 or (not settings.refill and "continue" not in states)
+
+        if not done:
+            # replace stopped units by DE
+            if settings.refill:
+                points = [unit.point.copy() for unit in units]
+                for index, state in enumerate(states):
+                    if state == "stop":
+                        units[index] = Unit(refill(index, points, states, best_point, rng, settings))
+
+            # update the evaluated units that continue
+            moving = [unit for unit in units if unit.state == "continue" and unit.distance is not None]
+            update(moving, evaluator, problem, settings)
+
+        record = Record(iteration, best_distance, best_figures, evaluator.simulations,
+                        states.count("finish"), states.count("stop"), states.count("continue"))
+        history.append(record)
+        log(_line(record, time.monotonic() - clock))
+        if done:
+            break
+
+    return Result(best_point, best_figures, best_distance, len(history), evaluator.simulations, history)

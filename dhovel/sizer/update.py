@@ -1,0 +1,314 @@
+# Deterministic parameter update
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+METHODS = ("type", "unified", "individual")
+
+# A gradient this many times the mean of the others in its type is dropped
+PRUNE_RATIO = 10.0
+
+
+@dataclass(frozen=True)
+class Settings:
+    a: float = 0.5
+    b: int = 3
+    gamma: float = 0.5
+    delta: float = 0.01
+    theta: int = 5
+    group: int = 20
+    iterations: int = 40
+    mr: float = 0.6
+    cr: float = 0.7
+    step: float = 0.02
+    alpha: float = 1.0
+    max_step: float = 0.3
+    method: str = "type"
+    prune: bool = True
+    refill: bool = True
+
+    def __post_init__(self):
+        if self.method not in METHODS:
+            raise ValueError(f"settings: method {self.method!r} is not one of {', '.join(METHODS)}")
+        if not 0 <= self.a < 1:
+            raise ValueError(f"settings: a = {self.a} must lie in [0, 1)")
+        if isinstance(self.b, bool) or not isinstance(self.b, int) or self.b < 1:
+            raise ValueError(f"settings: b = {self.b!r} must be a natural number")
+        if not 0 < self.gamma <= 1:
+            raise ValueError(f"settings: gamma = {self.gamma} must lie in (0, 1]")
+        if not 0 < self.step <= 0.5:
+            raise ValueError(f"settings: step = {self.step} must lie in (0, 0.5]")
+        if not (self.alpha > 0 and self.max_step > 0 and self.delta >= 0):
+            raise ValueError("settings: alpha and max_step must be positive and delta not negative")
+        if not (0 <= self.mr <= 1 and 0 <= self.cr <= 1):
+            raise ValueError("settings: mr and cr must lie in [0, 1]")
+        for name in ("theta", "group", "iterations"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise ValueError(f"settings: {name} = {value!r} must be a positive integer")
+
+
+@dataclass
+class Unit:
+    """One deterministic sizing process of the group."""
+    point: np.ndarray
+    distance: float | None = None
+    previous: float | None = None
+    figures: dict | None = None
+    locked: np.ndarray | None = None
+    best_distance: float = math.inf
+    best_point: np.ndarray | None = None
+    best_figures: dict | None = None
+    tolerance: int = 0
+    state: str = "continue"
+
+
+def score(problem, figures):
+    """Distance of a point's figures; a point without a usable result is infinitely far."""
+    if figures is None:
+        return math.inf
+    missing = [figure.name for figure in problem.figures if figure.name not in figures]
+    if missing:
+        raise ValueError(f"evaluation: figures {', '.join(missing)} missing from a result")
+    distance = problem.distance(figures)
+    return distance if math.isfinite(distance) else math.inf
+
+
+def observe(unit, figures, problem, theta):
+    """Record a fresh evaluation of the unit's point and set its state."""
+    distance = score(problem, figures)
+    unit.previous = unit.distance
+    unit.distance = distance
+    unit.figures = figures
+
+    # count iterations since the best last improved
+    if distance < unit.best_distance:
+        unit.best_distance = distance
+        unit.best_point = unit.point.copy()
+        unit.best_figures = figures
+        unit.tolerance = 0
+    else:
+        unit.tolerance += 1
+
+    if unit.best_distance == 0:
+        unit.state = "finish"
+    elif unit.tolerance >= theta:
+        unit.state = "stop"
+    else:
+        unit.state = "continue"
+
+
+def decide(previous, distance, locked, delta):
+    """Line 1 of Algorithm 1: "step", "back" to the locked point, or "hold"."""
+    if math.isfinite(distance) and (previous is None or distance - previous < delta):
+        return "step"
+    return "back" if locked is not None else "hold"
+
+
+def step_back(point, locked, gamma):
+    return clip((1 - gamma) * point + gamma * locked)
+
+
+def clip(point):
+    return np.clip(point, 0.0, 1.0)
+
+
+def probes(point, step):
+    """Finite-difference points, one per parameter, and the sign of each difference."""
+    points, signs = [], np.ones(len(point))
+    for j in range(len(point)):
+        probe = point.copy()
+
+        # difference inward at the upper bound
+        if point[j] + step > 1:
+            probe[j] -= step
+            signs[j] = -1.0
+        else:
+            probe[j] += step
+        points.append(probe)
+    return points, signs
+
+
+def gradient(base, distances, signs, step):
+    """One-sided differences of the distance; NaN where a probe has no result."""
+    values = np.full(len(signs), math.nan)
+    if not math.isfinite(base):
+        return values
+    for j, (distance, sign) in enumerate(zip(distances, signs)):
+        if math.isfinite(distance):
+            values[j] = sign * (distance - base) / step
+    return values
+
+
+def groups(types):
+    """Parameter indices by type, in order of first appearance."""
+    indices = {}
+    for j, kind in enumerate(types):
+        indices.setdefault(kind, []).append(j)
+    return list(indices.values())
+
+
+def prune(values, types):
+    """Kept parameters: each with a gradient not over PRUNE_RATIO times the mean of its type's others."""
+    kept = np.isfinite(values)
+    magnitude = np.abs(values)
+    for members in groups(types):
+        present = [j for j in members if np.isfinite(values[j])]
+        if len(present) < 2:
+            continue
+        for j in present:
+            others = [magnitude[i] for i in present if i != j]
+            if magnitude[j] > PRUNE_RATIO * (sum(others) / len(others)):
+                kept[j] = False
+    return kept
+
+
+def weights(problem, figures, parameters, a, b):
+    """Bias-aware weights of eq. (10), one per parameter."""
+    ratio = min(problem.ratio(figures), 1.0)
+    if ratio <= a:
+        bias, other = 1.0, 0.0
+    else:
+        bias, other = 1.0 - ratio ** b, ratio ** b
+    return np.array([bias if parameter.bias else other for parameter in parameters])
+
+
+def _log_expm1(value):
+    if value > 1:
+        return value + math.log1p(-math.exp(-value))
+    return math.log(math.expm1(value))
+
+
+def knee(distance, norm, alpha=1.0):
+    """Correction x at the knee (dB/dA = 1) of the boundary curve of eq. (2).
+
+    The stationary point of exp(alpha eps^2) + lambda x^2 with eps = D - G x is found for each
+    lambda by bisection, and lambda by bisection on its logarithm. Both searches work in
+    A = x / x_f and in logarithms, because exp(alpha D^2) overflows for D above about 26.
+    """
+    if not (distance > 0 and norm > 0 and math.isfinite(distance) and math.isfinite(norm)):
+        return 0.0
+    full = distance / norm
+    curvature = alpha * distance * distance
+    if curvature == 0:
+        return 0.5 * full
+    scale = _log_expm1(curvature)
+    gain = math.log(alpha) + math.log(norm) + math.log(distance)
+    log_full = math.log(full)
+
+    def log_slope(fraction):
+        rest = 1.0 - fraction
+        if rest <= 0:
+            return -math.inf
+        return math.log(2 * curvature * rest) + curvature * rest * rest - scale
+
+    def stationary(log_lambda, low, high):
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            if middle <= low or middle >= high or high - low <= 1e-15 * high:
+                break
+            rest = 1.0 - middle
+            residual = gain + math.log(rest) + curvature * rest * rest - log_lambda - math.log(middle) - log_full
+            if residual > 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    # bracket the knee in log lambda, where A falls as lambda grows
+    log_low, log_high = -1.0, 1.0
+    at_low = stationary(log_low, 0.0, 1.0)
+    at_high = stationary(log_high, 0.0, at_low)
+    width = 2.0
+    while log_slope(at_high) <= 0:
+        log_low, at_low = log_high, at_high
+        log_high += width
+        width *= 2
+        at_high = stationary(log_high, 0.0, at_low)
+    width = 2.0
+    while log_slope(at_low) > 0:
+        log_high, at_high = log_low, at_low
+        log_low -= width
+        width *= 2
+        at_low = stationary(log_low, at_high, 1.0)
+
+    # bisect log lambda until A settles
+    for _ in range(400):
+        if at_low - at_high <= 1e-13 * at_low:
+            break
+        middle = 0.5 * (log_low + log_high)
+        if middle in (log_low, log_high):
+            break
+        fraction = stationary(middle, at_high, at_low)
+        if log_slope(fraction) > 0:
+            log_high, at_high = middle, fraction
+        else:
+            log_low, at_low = middle, fraction
+    return 0.5 * (at_low + at_high) * full
+
+
+def descent(values, kept, types, distance, settings):
+    """Unweighted move of every parameter by the chosen correction method."""
+    move = np.zeros(len(values))
+    if settings.method == "individual":
+        for j in np.flatnonzero(kept):
+            size = abs(values[j])
+            if size > 0:
+                move[j] = -math.copysign(min(knee(distance, size, settings.alpha), settings.max_step), values[j])
+        return move
+
+    if settings.method == "unified":
+        sets = [list(np.flatnonzero(kept))]
+    else:
+        sets = [[j for j in members if kept[j]] for members in groups(types)]
+    for members in sets:
+        if not members:
+            continue
+        norm = float(np.linalg.norm(values[members]))
+        if norm == 0:
+            continue
+        size = min(knee(distance, norm, settings.alpha), settings.max_step)
+        move[members] = -size * values[members] / norm
+    return move
+
+
+def gradient_step(point, distance, figures, values, problem, settings):
+    """New point after one gradient step from a point with the given gradient."""
+    types = [parameter.type for parameter in problem.parameters]
+    kept = prune(values, types) if settings.prune else np.isfinite(values)
+    weight = weights(problem, figures, problem.parameters, settings.a, settings.b)
+    move = descent(values, kept, types, distance, settings)
+    return clip(point + weight * move)
+
+
+def update(units, evaluator, problem, settings):
+    """Algorithm 1 for every unit, with all finite-difference points in one batch."""
+    decisions, requests = [], []
+    for unit in units:
+        decision = decide(unit.previous, unit.distance, unit.locked, settings.delta)
+        decisions.append(decision)
+        if decision == "back":
+            unit.point = step_back(unit.point, unit.locked, settings.gamma)
+        elif decision == "step":
+            unit.locked = unit.point.copy()
+            points, signs = probes(unit.point, settings.step)
+            requests.append((unit, points, signs))
+
+    if not requests:
+        return decisions
+
+    # evaluate every probe of every unit together
+    batch = [point for _, points, _ in requests for point in points]
+    results = evaluator.evaluate(batch)
+    if len(results) != len(batch):
+        raise ValueError(f"evaluation: {len(results)} results for {len(batch)} points")
+
+    start = 0
+    for unit, points, signs in requests:
+        distances = [score(problem, figures) for figures in results[start:start + len(points)]]
+        start += len(points)
+        values = gradient(unit.distance, distances, signs, settings.step)
+        unit.point = gradient_step(unit.point, unit.distance, unit.figures, values, problem, settings)
+    return decisions

@@ -1,0 +1,196 @@
+# Hybrid sizer tests
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dhovel.sizer.hybrid import mutate, partners, refill, run
+from dhovel.sizer.problem import Figure, Parameter, Problem
+from dhovel.sizer.update import Settings
+
+
+class Fake:
+    """Evaluator of a function of the point, one simulation per point."""
+
+    def __init__(self, function):
+        self.function = function
+        self.simulations = 0
+        self.batches = []
+
+    def evaluate(self, points):
+        self.simulations += len(points)
+        self.batches.append(len(points))
+        return [self.function(np.array(point)) for point in points]
+
+
+def amplifier():
+    parameters = [
+        Parameter("ibias", "current", 1e-6, 1e-4, True),
+        Parameter("vbias", "voltage", 0.5, 2.0, True),
+        Parameter("w1", "width", 1.0, 100.0, False),
+        Parameter("w2", "width", 1.0, 100.0, False),
+        Parameter("l1", "length", 0.5, 20.0, False),
+    ]
+    figures = [Figure("gain", "min", 70.0), Figure("bandwidth", "min", 10.0), Figure("power", "max", 1.0)]
+    return Problem("amplifier", Path("amplifier.toml"), Path("amplifier.spice"), parameters, figures)
+
+
+def amplifier_figures(point):
+    return {
+        "gain": 30 + 20 * point[0] + 15 * point[2] + 10 * point[4] + 5 * point[3] * point[4],
+        "bandwidth": 5 + 10 * point[1] - 3 * point[4] + 2 * point[2],
+        "power": 0.3 + 0.8 * point[0] + 0.2 * point[1] * point[3],
+    }
+
+
+def flat():
+    parameters = [Parameter("ibias", "current", 1e-6, 1e-4, True), Parameter("w", "width", 1.0, 100.0, False)]
+    return Problem("flat", Path("flat.toml"), Path("flat.spice"), parameters, [Figure("gain", "min", 1.0)])
+
+
+def quiet(line):
+    pass
+
+
+# Runs on an analytic problem
+
+@pytest.mark.parametrize("seed", [0, 1, 2])
+def test_group_reaches_the_specification(seed):
+    result = run(amplifier(), Fake(amplifier_figures), Settings(), seed=seed, log=print)
+    assert result.reached
+    assert result.iterations <= 15
+    figures = amplifier_figures(result.point)
+    assert figures == result.figures
+    assert figures["gain"] >= 70 and figures["bandwidth"] >= 10 and figures["power"] <= 1
+
+
+def test_same_seed_same_run():
+    first = run(amplifier(), Fake(amplifier_figures), Settings(iterations=6), seed=7, log=quiet)
+    second = run(amplifier(), Fake(amplifier_figures), Settings(iterations=6), seed=7, log=quiet)
+    other = run(amplifier(), Fake(amplifier_figures), Settings(iterations=6), seed=8, log=quiet)
+    assert first.history == second.history
+    assert first.point.tolist() == second.point.tolist()
+    assert first.simulations == second.simulations
+    assert first.history != other.history
+
+
+@pytest.mark.parametrize("settings", [
+    Settings(method="type", iterations=5),
+    Settings(method="unified", iterations=5),
+    Settings(method="individual", iterations=5),
+    Settings(prune=False, iterations=5),
+    Settings(refill=False, iterations=5),
+])
+def test_methods_run(settings):
+    result = run(amplifier(), Fake(amplifier_figures), settings, seed=3, log=quiet)
+    print(f"  {settings.method} prune={settings.prune} refill={settings.refill}: "
+          f"distance {result.distance:.4g} after {result.iterations} iterations")
+    assert result.history[0].distance >= result.distance
+    assert all(later.distance <= earlier.distance for earlier, later in zip(result.history, result.history[1:]))
+
+
+def test_progress_line_and_history():
+    lines = []
+    evaluator = Fake(amplifier_figures)
+    result = run(amplifier(), evaluator, Settings(iterations=2, group=4), seed=1, log=lines.append)
+    print("\n".join(lines))
+    assert len(lines) == len(result.history) == result.iterations
+    assert lines[0].startswith("iteration 1: best ")
+    for word in ("gain=", "bandwidth=", "power=", "finished 0", "stopped 0", "continuing 4",
+                 f"simulations {result.history[0].simulations}", " s"):
+        assert word in lines[0]
+    assert result.history[0].simulations == 4 * 6
+    assert result.simulations == evaluator.simulations
+
+
+# Refill and GroupDeter on a problem that never improves
+
+def test_refilled_units_are_new():
+    evaluator = Fake(lambda point: {"gain": 0.5})
+    result = run(flat(), evaluator, Settings(group=3, iterations=8), seed=1, log=print)
+
+    # every unit stops at iteration 6 and is replaced, and the new units step at iteration 7
+    assert [record.stopped for record in result.history] == [0, 0, 0, 0, 0, 3, 0, 0]
+    assert evaluator.batches == [3, 6] * 5 + [3] + [3, 6] * 2
+    assert result.iterations == 8
+
+
+def test_group_of_two_refills_with_random_points():
+    evaluator = Fake(lambda point: {"gain": 0.5})
+    result = run(flat(), evaluator, Settings(group=2, iterations=7), seed=1, log=quiet)
+    assert result.history[5].stopped == 2
+    assert evaluator.batches == [2, 4] * 5 + [2] + [2, 4]
+
+
+def test_group_deter_ends_when_no_unit_continues():
+    evaluator = Fake(lambda point: {"gain": 0.5})
+    result = run(flat(), evaluator, Settings(group=3, refill=False), seed=1, log=quiet)
+    assert result.iterations == 6
+    assert result.history[-1].stopped == 3 and result.history[-1].continuing == 0
+    assert evaluator.batches == [3, 6] * 5 + [3]
+
+
+# DE partners (R9)
+
+def test_partners_group_of_three_two_stopped():
+    rng = np.random.default_rng(1)
+    for _ in range(50):
+        first, second = partners(0, ["stop", "stop", "continue"], rng)
+        assert {first, second} == {1, 2}
+
+
+def test_partners_all_stopped():
+    rng = np.random.default_rng(1)
+    seen = set()
+    for _ in range(200):
+        first, second = partners(2, ["stop"] * 4, rng)
+        assert first != second and 2 not in (first, second)
+        seen.update((first, second))
+    assert seen == {0, 1, 3}
+
+
+def test_partners_only_from_continuing_units():
+    rng = np.random.default_rng(1)
+    states = ["stop", "continue", "stop", "continue", "continue"]
+    for _ in range(200):
+        first, second = partners(0, states, rng)
+        assert first != second and {first, second} <= {1, 3, 4}
+
+
+def test_group_of_two_draws_a_new_point():
+    rng = np.random.default_rng(5)
+    assert partners(0, ["stop", "stop"], rng) is None
+    points = [np.array([0.2, 0.2]), np.array([0.8, 0.8])]
+    point = refill(0, points, ["stop", "stop"], points[1], np.random.default_rng(5), Settings())
+    assert point.tolist() == np.random.default_rng(5).random(2).tolist()
+
+
+def test_mutation_and_crossover_clipped_at_both_bounds():
+    point = np.array([0.1, 0.9, 0.5])
+    best = np.array([0.0, 1.0, 0.5])
+    first, second = np.array([0.0, 1.0, 0.9]), np.array([1.0, 0.0, 0.1])
+    settings = Settings(cr=1.0)
+    donor = point + 0.6 * (best - point) + 0.6 * (first - second)
+    assert donor[0] < 0 and donor[1] > 1
+    child = mutate(point, best, first, second, np.random.default_rng(0), settings)
+    assert child.tolist() == pytest.approx([0.0, 1.0, donor[2]])
+
+    # with CR = 0 only the forced coordinate crosses
+    child = mutate(point, best, first, second, np.random.default_rng(0), Settings(cr=0.0))
+    assert np.sum(child != point) == 1
+
+
+# Garbled input
+
+def test_garbled_evaluator_and_starts_fail():
+    class Short(Fake):
+        def evaluate(self, points):
+            return super().evaluate(points)[1:]
+
+    with pytest.raises(ValueError, match="results"):
+        run(amplifier(), Short(amplifier_figures), Settings(group=3), log=quiet)
+    with pytest.raises(ValueError, match="starts"):
+        run(amplifier(), Fake(amplifier_figures), Settings(group=3), starts=[[0.5] * 5] * 2, log=quiet)
+    with pytest.raises(ValueError, match="starts"):
+        run(amplifier(), Fake(amplifier_figures), Settings(group=2), starts=[[0.5] * 4] * 2, log=quiet)

@@ -1,0 +1,394 @@
+# Deterministic update tests
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dhovel.sizer.problem import Figure, Parameter, Problem
+from dhovel.sizer.update import (
+    Settings, Unit, decide, descent, gradient, gradient_step, knee, observe, probes, prune, score,
+    step_back, update, weights,
+)
+
+# Knee of the boundary curve at u = alpha D^2 = 0.64, as A = x / x_f
+KNEE_064 = 0.430787
+
+
+class Fake:
+    """Evaluator of a function of the point, one simulation per point."""
+
+    def __init__(self, function):
+        self.function = function
+        self.simulations = 0
+        self.batches = []
+
+    def evaluate(self, points):
+        self.simulations += len(points)
+        self.batches.append(len(points))
+        return [self.function(np.array(point)) for point in points]
+
+
+def make(parameters, figures):
+    return Problem("fake", Path("fake.toml"), Path("fake.spice"), parameters, figures)
+
+
+def example():
+    parameters = [
+        Parameter("ibias", "current", 1e-6, 1e-4, True),
+        Parameter("w1", "width", 1.0, 100.0, False),
+        Parameter("w2", "width", 1.0, 100.0, False),
+        Parameter("w3", "width", 1.0, 100.0, False),
+    ]
+    figures = [Figure("gain", "min", 1000.0), Figure("power", "max", 1.0)]
+    return make(parameters, figures)
+
+
+def ratio_problem():
+    parameters = [Parameter("ibias", "current", 1e-6, 1e-4, True), Parameter("w", "width", 1.0, 100.0, False)]
+    return make(parameters, [Figure("gain", "min", 1.0)])
+
+
+def direct_knee(distance, norm, alpha=1.0):
+    curvature = alpha * distance * distance
+    low, high = 0.0, 1.0
+    for _ in range(300):
+        middle = 0.5 * (low + high)
+        rest = 1 - middle
+        scale = curvature + math.log(-math.expm1(-curvature))
+        slope = math.log(2 * curvature * rest) + curvature * rest * rest - scale
+        if slope > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) * distance / norm
+
+
+# Worked example of doc/sizer.rst
+
+def test_worked_example():
+    problem = example()
+    figures = {"gain": 800.0, "power": 1.6}
+    values = np.array([-1.6, 0.4, -0.3, 8.0])
+    types = [parameter.type for parameter in problem.parameters]
+    distance = problem.distance(figures)
+    print(f"  D = {distance:.4f}, r = {problem.ratio(figures):.4f}")
+    assert round(distance, 4) == 0.8
+    assert round(problem.ratio(figures), 4) == 0.625
+
+    kept = prune(values, types)
+    assert kept.tolist() == [True, True, True, False]
+
+    weight = weights(problem, figures, problem.parameters, 0.5, 3)
+    assert np.round(weight, 4).tolist() == [0.7559, 0.2441, 0.2441, 0.2441]
+
+    assert round(math.expm1(0.64), 4) == 0.8965
+    current, width = knee(distance, 1.6), knee(distance, 0.5)
+    print(f"  x_current = {current:.4f}, x_width = {width:.4f}")
+    assert round(current / (distance / 1.6), 4) == 0.4308
+    assert round(current, 4) == 0.2154
+    assert round(width, 4) == 0.6893
+
+    start = np.array([0.40, 0.50, 0.30, 0.70])
+    point = gradient_step(start, distance, figures, values, problem, Settings())
+    print("  new point", np.round(point, 4).tolist())
+    assert np.round(point - start, 4).tolist() == [0.1628, -0.0586, 0.0439, 0.0]
+    assert np.round(point, 4).tolist() == [0.5628, 0.4414, 0.3439, 0.7]
+
+
+def test_unified_and_individual_on_example():
+    problem = example()
+    figures = {"gain": 800.0, "power": 1.6}
+    values = np.array([-1.6, 0.4, -0.3, 8.0])
+    types = [parameter.type for parameter in problem.parameters]
+    kept = prune(values, types)
+
+    unified = descent(values, kept, types, 0.8, Settings(method="unified"))
+    norm = math.sqrt(1.6 ** 2 + 0.4 ** 2 + 0.3 ** 2)
+    size = min(knee(0.8, norm), 0.3)
+    assert np.allclose(unified, [1.6 * size / norm, -0.4 * size / norm, 0.3 * size / norm, 0.0])
+
+    individual = descent(values, kept, types, 0.8, Settings(method="individual"))
+    expected = [min(knee(0.8, 1.6), 0.3), -min(knee(0.8, 0.4), 0.3), min(knee(0.8, 0.3), 0.3), 0.0]
+    assert np.allclose(individual, expected)
+    assert gradient_step(np.full(4, 0.5), 0.8, figures, values, problem, Settings(method="individual")).shape == (4,)
+
+
+# Knee of the boundary curve
+
+@pytest.mark.parametrize("distance", [1e-6, 1e-3, 0.1, 0.8, 1.0, 3.0, 30.0, 1e3])
+@pytest.mark.parametrize("norm", [0.01, 1.6, 50.0])
+def test_knee_matches_direct_solution(distance, norm):
+    found, expected = knee(distance, norm), direct_knee(distance, norm)
+    assert math.isfinite(found)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_knee_is_stationary_point_of_the_cost():
+    distance, norm, alpha = 0.8, 1.6, 1.0
+    x = knee(distance, norm, alpha)
+    error = distance - norm * x
+    weight = alpha * norm * error * math.exp(alpha * error ** 2) / x
+
+    def cost(step):
+        return math.exp(alpha * (distance - norm * step) ** 2) + weight * step ** 2
+
+    assert cost(x) < cost(x * 0.999)
+    assert cost(x) < cost(x * 1.001)
+
+
+def test_knee_depends_on_alpha_distance_squared_only():
+    assert knee(0.8, 0.5) / (0.8 / 0.5) == pytest.approx(KNEE_064, abs=1e-6)
+    assert knee(0.4, 0.5, alpha=4.0) / (0.4 / 0.5) == pytest.approx(KNEE_064, abs=1e-6)
+
+
+def test_knee_without_gradient_or_distance():
+    assert knee(0.0, 1.0) == 0.0
+    assert knee(1.0, 0.0) == 0.0
+    assert knee(math.inf, 1.0) == 0.0
+
+
+# Gradient pruning
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 11.0], [True, False]),
+    ([11.0, 1.0], [False, True]),
+    ([1.0, 10.001], [True, False]),
+    ([10.001, 1.0], [False, True]),
+    ([1.0, 9.999], [True, True]),
+    ([-9.999, 1.0], [True, True]),
+    ([0.4, -0.3, 8.0], [True, True, False]),
+    ([8.0, 0.4, -0.3], [False, True, True]),
+    ([1.0, 3.0, 20.001], [True, True, False]),
+    ([20.001, 3.0, 1.0], [False, True, True]),
+    ([1.0, 3.0, 19.999], [True, True, True]),
+])
+def test_prune_within_one_type(values, expected):
+    assert prune(np.array(values), ["width"] * len(values)).tolist() == expected
+
+
+def test_prune_keeps_a_lone_parameter_and_looks_within_types():
+    values = np.array([100.0, 1.0, 2.0])
+    assert prune(values, ["current", "width", "width"]).tolist() == [True, True, True]
+    assert prune(values, ["width", "width", "width"]).tolist() == [False, True, True]
+
+
+def test_prune_zero_mean_drops_the_nonzero_gradient():
+    assert prune(np.array([0.0, 0.5]), ["width", "width"]).tolist() == [True, False]
+    assert prune(np.array([0.5, 0.0, 0.0]), ["width"] * 3).tolist() == [False, True, True]
+
+
+def test_prune_leaves_out_missing_gradients():
+    values = np.array([1.0, math.nan, 5.0])
+    assert prune(values, ["width"] * 3).tolist() == [True, False, True]
+    assert prune(np.array([math.nan, 50.0]), ["width"] * 2).tolist() == [False, True]
+
+
+# Bias-aware weights
+
+@pytest.mark.parametrize("value, bias, other", [
+    (0.2, 1.0, 0.0),
+    (0.5, 1.0, 0.0),
+    (0.5001, 1 - 0.5001 ** 3, 0.5001 ** 3),
+    (0.9, 1 - 0.729, 0.729),
+    (1.3, 0.0, 1.0),
+])
+def test_weights_either_side_of_a(value, bias, other):
+    problem = ratio_problem()
+    weight = weights(problem, {"gain": value}, problem.parameters, 0.5, 3)
+    assert weight.tolist() == pytest.approx([bias, other])
+
+
+def test_weights_of_a_failed_point_move_bias_only():
+    problem = ratio_problem()
+    assert weights(problem, None, problem.parameters, 0.5, 3).tolist() == [1.0, 0.0]
+
+
+# Step-back rule
+
+def test_small_improvements_keep_descending():
+    previous = 0.050
+    for distance in (0.046, 0.043, 0.0425, 0.0424):
+        assert decide(previous, distance, np.zeros(2), 0.01) == "step"
+        previous = distance
+
+
+@pytest.mark.parametrize("distance, expected", [
+    (0.0599, "step"),
+    (0.0601, "back"),
+    (0.5, "back"),
+    (math.inf, "back"),
+])
+def test_growth_past_delta_steps_back(distance, expected):
+    assert decide(0.050, distance, np.zeros(2), 0.01) == expected
+
+
+def test_first_iteration_and_failures():
+    assert decide(None, 3.0, None, 0.01) == "step"
+    assert decide(None, math.inf, None, 0.01) == "hold"
+    assert decide(math.inf, 2.0, None, 0.01) == "step"
+    assert decide(math.inf, math.inf, np.zeros(1), 0.01) == "back"
+
+
+def test_step_back_point():
+    point = step_back(np.array([0.8, 0.2]), np.array([0.4, 0.6]), 0.5)
+    assert point.tolist() == pytest.approx([0.6, 0.4])
+
+
+def linear_problem():
+    parameters = [Parameter("ibias", "current", 1e-6, 1e-4, True), Parameter("vbias", "current", 0.1, 1.0, True)]
+    problem = make(parameters, [Figure("gain", "min", 1.0)])
+    return problem, Fake(lambda point: {"gain": 0.2 + 0.5 * point[0] + 0.3 * point[1]})
+
+
+def test_update_step_and_back_on_a_unit():
+    problem, evaluator = linear_problem()
+    settings = Settings()
+
+    # a small improvement steps and locks the point
+    unit = Unit(np.array([0.9425, 0.9425]), distance=0.050, locked=np.array([0.9, 0.9]))
+    observe(unit, evaluator.function(unit.point), problem, 5)
+    assert (unit.previous, unit.distance) == pytest.approx((0.050, 0.046))
+    assert update([unit], evaluator, problem, settings) == ["step"]
+    assert unit.locked.tolist() == [0.9425, 0.9425]
+    assert unit.point[0] > 0.9425 and unit.point[1] > 0.9425
+    assert evaluator.batches == [2]
+
+    # a growth past delta steps back without simulating
+    unit = Unit(np.array([0.8, 0.2]), distance=0.0601, previous=0.050, figures={"gain": 0.9399},
+                locked=np.array([0.4, 0.6]))
+    assert update([unit], evaluator, problem, settings) == ["back"]
+    assert unit.point.tolist() == pytest.approx([0.6, 0.4])
+    assert evaluator.batches == [2]
+
+
+def test_single_step_equals_hand_value():
+    problem, evaluator = linear_problem()
+    point = np.array([0.0, 0.0])
+    figures = evaluator.function(point)
+    distance = problem.distance(figures)
+    assert distance == pytest.approx(0.8)
+    norm = math.sqrt(0.5 ** 2 + 0.3 ** 2)
+
+    for cap in (1.0, 0.3):
+        unit = Unit(point.copy())
+        observe(unit, figures, problem, 5)
+        update([unit], evaluator, problem, Settings(max_step=cap))
+        size = min(KNEE_064 * 0.8 / norm, cap)
+        expected = [size * 0.5 / norm, size * 0.3 / norm]
+        print(f"  cap {cap}: point {np.round(unit.point, 4).tolist()}, hand {np.round(expected, 4).tolist()}")
+        assert unit.point.tolist() == pytest.approx(expected, abs=1e-5)
+
+
+# Clipping and finite differences at the bounds
+
+def test_step_clipped_at_both_bounds():
+    problem = make([Parameter("ibias", "current", 1e-6, 1e-4, True), Parameter("vbias", "voltage", 0.1, 1.0, True)],
+                   [Figure("gain", "min", 1.0)])
+    values = np.array([5.0, -5.0])
+    point = gradient_step(np.array([0.05, 0.95]), 0.8, {"gain": 0.2}, values, problem, Settings())
+    assert point.tolist() == [0.0, 1.0]
+
+
+def test_difference_inward_at_the_upper_bound():
+    points, signs = probes(np.array([0.99, 0.5, 0.0]), 0.02)
+    assert np.allclose(points, [[0.97, 0.5, 0.0], [0.99, 0.52, 0.0], [0.99, 0.5, 0.02]])
+    assert signs.tolist() == [-1.0, 1.0, 1.0]
+
+    # same slope whichever side the difference is taken
+    function = lambda point: 0.1 + 2.0 * point[0] - 1.0 * point[1]
+    base = function(np.array([0.99, 0.5, 0.0]))
+    values = gradient(base, [function(point) for point in points], signs, 0.02)
+    assert values.tolist() == pytest.approx([2.0, -1.0, 0.0])
+
+
+# Failed points
+
+def test_failed_point_scores_infinite():
+    problem = ratio_problem()
+    assert score(problem, None) == math.inf
+    unit = Unit(np.array([0.3, 0.3]))
+    observe(unit, None, problem, 5)
+    assert unit.distance == math.inf and unit.tolerance == 1
+    assert update([unit], Fake(lambda point: None), problem, Settings()) == ["hold"]
+    assert unit.point.tolist() == [0.3, 0.3]
+
+
+def test_failed_probe_left_out_of_gradient():
+    problem = make([Parameter("ibias", "current", 1e-6, 1e-4, True), Parameter("vbias", "voltage", 0.1, 1.0, True)],
+                   [Figure("gain", "min", 1.0)])
+
+    def function(point):
+        if point[1] > 0.45:
+            return None
+        return {"gain": 0.2 + 0.5 * point[0] + 0.3 * point[1]}
+
+    evaluator = Fake(function)
+    unit = Unit(np.array([0.3, 0.44]))
+    observe(unit, function(unit.point), problem, 5)
+    update([unit], evaluator, problem, Settings())
+    assert unit.point[0] > 0.3
+    assert unit.point[1] == 0.44
+
+
+def test_failed_base_gives_no_gradient():
+    assert np.isnan(gradient(math.inf, [0.1, 0.2], np.ones(2), 0.02)).all()
+
+
+def test_garbled_results_fail():
+    problem = ratio_problem()
+    with pytest.raises(ValueError, match="gain"):
+        score(problem, {"offset": 1.0})
+
+    class Short(Fake):
+        def evaluate(self, points):
+            return super().evaluate(points)[:-1]
+
+    unit = Unit(np.array([0.3, 0.3]))
+    observe(unit, {"gain": 0.3}, problem, 5)
+    with pytest.raises(ValueError, match="results"):
+        update([unit], Short(lambda point: {"gain": 0.3}), problem, Settings())
+
+
+def test_garbled_settings_fail():
+    for bad in ({"method": "newton"}, {"theta": 0}, {"b": 1.5}, {"a": 1.0}, {"step": 0.0}):
+        with pytest.raises(ValueError, match="settings"):
+            Settings(**bad)
+
+
+# Bias-aware weights on an analytic problem (R15)
+
+def test_figure_of_a_non_bias_parameter_stays_below_a():
+    parameters = [Parameter("ibias", "current", 1e-6, 1e-4, True), Parameter("w", "width", 1.0, 100.0, False)]
+    problem = make(parameters, [Figure("gain", "min", 1.0), Figure("offset", "max", 1.0)])
+    evaluator = Fake(lambda point: {"gain": 0.1 + 0.5 * point[0], "offset": 3.0 - 2.0 * point[1]})
+    unit = Unit(np.array([0.2, 0.4]))
+    figures = evaluator.function(unit.point)
+    assert problem.ratio(figures) <= 0.5
+    observe(unit, figures, problem, 5)
+
+    update([unit], evaluator, problem, Settings())
+    after = evaluator.function(unit.point)
+    print(f"  point {np.round(unit.point, 4).tolist()}, figures {after}")
+    assert unit.point[1] == 0.4
+    assert after["offset"] == figures["offset"]
+    assert after["gain"] > figures["gain"]
+
+
+# Unit bookkeeping
+
+def test_tolerance_counts_iterations_without_strict_improvement():
+    problem = ratio_problem()
+    unit = Unit(np.array([0.3, 0.3]))
+    steps = ((0.5, 0, "continue"), (0.5, 1, "continue"), (0.6, 0, "continue"), (0.4, 1, "continue"),
+             (0.3, 2, "continue"), (0.4, 3, "continue"), (0.5, 4, "continue"), (0.55, 5, "stop"))
+    for value, tolerance, state in steps:
+        observe(unit, {"gain": value}, problem, 5)
+        print(f"  gain {value}: distance {unit.distance:.2f}, tolerance {unit.tolerance}, {unit.state}")
+        assert (unit.tolerance, unit.state) == (tolerance, state)
+    assert unit.best_distance == pytest.approx(0.4)
+
+    unit = Unit(np.array([0.3, 0.3]))
+    observe(unit, {"gain": 1.2}, problem, 5)
+    assert unit.state == "finish" and unit.best_distance == 0
