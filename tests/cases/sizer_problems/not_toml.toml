@@ -1,0 +1,4 @@
+name = "not_toml"
+template = "base.sp
+[[parameter]
+name = wn

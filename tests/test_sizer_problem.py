@@ -1,0 +1,335 @@
+# Sizing problem file tests
+
+import copy
+import json
+import math
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from dhovel import kit
+from dhovel.sizer import problem
+from dhovel.sizer.problem import Figure, Parameter, ProblemError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sizer_problems"
+LIMITS = ROOT / "signoff" / "lif_neuron.limits.toml"
+BASE = tomllib.loads((CASES / "base.toml").read_text())
+
+
+@pytest.fixture(autouse=True)
+def no_runs(monkeypatch):
+    """Fail any test that starts a process, because loading a problem runs nothing."""
+    def refuse(*args, **kwargs):
+        raise AssertionError(f"a process was started: {args[:1]}")
+
+    monkeypatch.setattr(subprocess, "run", refuse)
+    monkeypatch.setattr(subprocess, "Popen", refuse)
+
+
+def literal(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(literal(item) for item in value) + "]"
+    return repr(value)
+
+
+def dump(data):
+    tables = {key: value for key, value in data.items()
+              if isinstance(value, list) and value and all(isinstance(item, dict) for item in value)}
+    lines = [f"{key} = {literal(value)}" for key, value in data.items() if key not in tables]
+    for key, entries in tables.items():
+        for entry in entries:
+            lines += ["", f"[[{key}]]"] + [f"{name} = {literal(value)}" for name, value in entry.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, data, name="problem.toml"):
+    """A variant of base.toml in a folder of its own, with the template and limits given by full path."""
+    data = copy.deepcopy(data)
+    if "template" in data and not Path(data["template"]).is_absolute():
+        data["template"] = str(CASES / data["template"])
+    if "limits" in data and not Path(data["limits"]).is_absolute():
+        data["limits"] = str(LIMITS)
+    path = folder / name
+    path.write_text(dump(data))
+    return path
+
+
+def variant(**changes):
+    data = copy.deepcopy(BASE)
+    for key, value in changes.items():
+        if value is None:
+            data.pop(key, None)
+        else:
+            data[key] = value
+    return data
+
+
+def entry(kind, which, **changes):
+    """A copy of base.toml with one parameter or figure changed; a value of None removes the key."""
+    data = copy.deepcopy(BASE)
+    table = next(item for item in data[kind] if item["name"] == which)
+    for key, value in changes.items():
+        if value is None:
+            table.pop(key, None)
+        else:
+            table[key] = value
+    return data
+
+
+def refused(folder, data, *words):
+    path = write(folder, data)
+    with pytest.raises(ProblemError) as caught:
+        problem.load(path)
+    message = str(caught.value)
+    print("refused:", message)
+    for word in words:
+        assert word in message, f"{message!r} does not name {word!r}"
+    return message
+
+
+# Files that load
+
+def test_base_loads(tmp_path):
+    loaded = problem.load(write(tmp_path, BASE))
+    print("parameters:", [parameter.name for parameter in loaded.parameters])
+    assert [parameter.type for parameter in loaded.parameters] == list(problem.TYPES)
+    assert [corner.name for corner in loaded.corners] == ["tt", "ss_hot"]
+    assert loaded.corners[1].res == "high" and loaded.corners[1].cap == "high"
+
+
+def test_toy_loads():
+    loaded = problem.load(ROOT / "tests" / "cases" / "sizer_toy" / "toy.toml")
+    assert [corner.process for corner in loaded.corners] == ["tt", "ss", "ff"]
+
+
+def test_no_limits_means_nominal_tt(tmp_path):
+    loaded = problem.load(write(tmp_path, variant(limits=None, corners=None)))
+    assert [(corner.name, corner.vdd, corner.temp) for corner in loaded.corners] == [("tt", 3.3, 27)]
+
+
+# Missing and unknown keys
+
+@pytest.mark.parametrize("data, key", [
+    (variant(template=None), "'template'"),
+    (entry("parameter", "wn", bias=None), "'bias'"),
+    (entry("figure", "gain_db", bound=None), "'bound'"),
+], ids=["template", "bias", "bound"])
+def test_missing_key(tmp_path, data, key):
+    refused(tmp_path, data, "missing key", key)
+
+
+@pytest.mark.parametrize("data, where, key", [
+    (variant(sizes=3), "problem", "'sizes'"),
+    (entry("parameter", "lg", step=0.1), "parameter 4", "'step'"),
+    (entry("figure", "idd_ua", target=10), "figure 2", "'target'"),
+], ids=["problem", "parameter", "figure"])
+def test_unknown_key(tmp_path, data, where, key):
+    refused(tmp_path, data, "unknown key", where, key)
+
+
+def test_unknown_key_in_limits_corner(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\nhumidity = 40\n')
+    refused(tmp_path, variant(limits=str(limits), corners=["tt"]), "unknown key", "'humidity'")
+
+
+def test_limits_corner_without_temp(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\n')
+    refused(tmp_path, variant(limits=str(limits), corners=["tt"]), "'temp'")
+
+
+# Ranges against the model bins
+
+EDGES = [
+    ("wn", "width", kit.MOS_W_MIN, kit.MOS_W_MAX),
+    ("lg", "length", kit.MOS_L_MIN, kit.MOS_L_MAX),
+    ("rz", "resistor", kit.MOS_L_MIN, kit.MOS_L_MAX),
+    ("cc", "capacitor", kit.MIM_SIDE_MIN, kit.MIM_SIDE_MAX),
+]
+
+
+@pytest.mark.parametrize("name, kind, first, last", EDGES, ids=[edge[1] for edge in EDGES])
+def test_range_on_bin_edges_loads(tmp_path, name, kind, first, last):
+    loaded = problem.load(write(tmp_path, entry("parameter", name, min=first, max=last)))
+    parameter = next(item for item in loaded.parameters if item.name == name)
+    assert (parameter.low, parameter.high) == (first, last)
+
+
+@pytest.mark.parametrize("side", ["min", "max"])
+@pytest.mark.parametrize("name, kind, first, last", EDGES, ids=[edge[1] for edge in EDGES])
+def test_range_just_past_bin_edge(tmp_path, name, kind, first, last, side):
+    if side == "min":
+        changes = {"min": math.nextafter(first, 0), "max": last}
+    else:
+        changes = {"min": first, "max": math.nextafter(last, math.inf)}
+    refused(tmp_path, entry("parameter", name, **changes), f"parameter {name}", "'min' and 'max'", kind)
+
+
+@pytest.mark.parametrize("low, high", [(2, 2), (3, 2)], ids=["equal", "reversed"])
+def test_min_not_below_max(tmp_path, low, high):
+    refused(tmp_path, entry("parameter", "wn", min=low, max=high), "parameter wn", "'min' and 'max'")
+
+
+# Figures
+
+def test_bound_without_sense(tmp_path):
+    refused(tmp_path, entry("figure", "gain_db", sense=None), "figure gain_db", "missing key 'sense'")
+
+
+@pytest.mark.parametrize("sense", ["at least", "MIN", "minimum"])
+def test_sense_not_min_or_max(tmp_path, sense):
+    refused(tmp_path, entry("figure", "gain_db", sense=sense), "figure gain_db", "'sense'")
+
+
+@pytest.mark.parametrize("bound", [0, 0.0, -0.0])
+def test_zero_bound(tmp_path, bound):
+    refused(tmp_path, entry("figure", "idd_ua", bound=bound), "figure idd_ua", "'bound'")
+
+
+# Names
+
+@pytest.mark.parametrize("name", ["ln", "vdd"])
+def test_reserved_parameter_name(tmp_path, name):
+    data = entry("parameter", "wn", name=name)
+    refused(tmp_path, data, f"parameter {name}", "'name'", repr(name))
+
+
+def test_duplicate_parameter_name(tmp_path):
+    refused(tmp_path, entry("parameter", "lg", name="wn"), "parameter 4", "'name'", "'wn'", "twice")
+
+
+def test_duplicate_figure_name(tmp_path):
+    refused(tmp_path, entry("figure", "idd_ua", name="gain_db"), "figure 2", "'name'", "'gain_db'", "twice")
+
+
+# Corners
+
+def test_corner_not_in_limits(tmp_path):
+    refused(tmp_path, variant(corners=["tt", "ss_cold"]), "'corners'", "'ss_cold'")
+
+
+def test_corners_without_limits(tmp_path):
+    refused(tmp_path, variant(limits=None), "'corners'", "'limits'")
+
+
+# Template and file
+
+def test_template_without_control(tmp_path):
+    refused(tmp_path, variant(template="no_control.sp"), "'template'", "no_control.sp", ".control")
+
+
+def test_parameter_without_param_line(tmp_path):
+    refused(tmp_path, variant(template="no_param.sp"), "parameter cc", "no_param.sp", ".param")
+
+
+def test_missing_template(tmp_path):
+    refused(tmp_path, variant(template=str(tmp_path / "absent.sp")), "'template'", "absent.sp")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ProblemError, match="absent.toml.*does not exist"):
+        problem.load(tmp_path / "absent.toml")
+
+
+def test_not_toml():
+    with pytest.raises(ProblemError, match="not_toml.toml is not TOML"):
+        problem.load(CASES / "not_toml.toml")
+
+
+# Shortfall and ratio either side of a bound
+
+@pytest.mark.parametrize("sense, bound", [("min", 60.0), ("max", 20.0)])
+def test_shortfall_and_ratio_at_bound(sense, bound):
+    figure = Figure("f", sense, bound)
+    inside, outside = (bound * 1.001, bound * 0.999) if sense == "min" else (bound * 0.999, bound * 1.001)
+    print(sense, "inside", figure.shortfall(inside), figure.ratio(inside),
+          "outside", figure.shortfall(outside), figure.ratio(outside))
+    assert figure.shortfall(bound) == 0 and figure.ratio(bound) == 1
+    assert figure.shortfall(inside) == 0 and figure.ratio(inside) > 1
+    assert figure.shortfall(outside) == pytest.approx(0.001) and figure.ratio(outside) < 1
+
+
+@pytest.mark.parametrize("sense, bound, inside, outside", [
+    ("min", -10.0, -9.0, -11.0),
+    ("max", -40.0, -41.0, -39.0),
+], ids=["min", "max"])
+def test_ratio_agrees_with_shortfall_for_negative_bound(sense, bound, inside, outside):
+    figure = Figure("f", sense, bound)
+    print(sense, bound, "inside", figure.shortfall(inside), figure.ratio(inside),
+          "outside", figure.shortfall(outside), figure.ratio(outside))
+    assert figure.shortfall(inside) == 0 and figure.shortfall(outside) > 0
+    assert figure.ratio(inside) >= 1, "a met bound must give a ratio of 1 or more"
+    assert figure.ratio(outside) < 1, "a missed bound must give a ratio under 1"
+
+
+# Worst over corners
+
+@pytest.fixture
+def two_figures(tmp_path):
+    return problem.load(write(tmp_path, BASE))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_picks_each_figure_in_both_orders(two_figures, order):
+    corners = [{"gain_db": 65.0, "idd_ua": 12.0}, {"gain_db": 61.0, "idd_ua": 18.0}]
+    if order:
+        corners.reverse()
+    assert two_figures.worst(corners) == {"gain_db": 61.0, "idd_ua": 18.0}
+
+
+def test_worst_mixed_corners(two_figures):
+    corners = [{"gain_db": 61.0, "idd_ua": 12.0}, {"gain_db": 65.0, "idd_ua": 18.0}, {"gain_db": 70.0, "idd_ua": 5.0}]
+    assert two_figures.worst(corners) == {"gain_db": 61.0, "idd_ua": 18.0}
+    assert two_figures.worst(corners[::-1]) == {"gain_db": 61.0, "idd_ua": 18.0}
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_worst_none_at_one_corner(two_figures, position):
+    corners = [{"gain_db": 65.0, "idd_ua": 12.0}, {"gain_db": 61.0, "idd_ua": 18.0}]
+    corners.insert(position, None)
+    assert two_figures.worst(corners) is None
+
+
+def test_distance_and_ratio_of_none(two_figures):
+    assert two_figures.distance(None) == math.inf
+    assert two_figures.ratio(None) == -math.inf
+
+
+def test_distance_sums_shortfalls(two_figures):
+    assert two_figures.distance({"gain_db": 60.0, "idd_ua": 20.0}) == 0
+    assert two_figures.distance({"gain_db": 54.0, "idd_ua": 22.0}) == pytest.approx(0.1 + 0.1)
+
+
+# Normalized coordinates
+
+@pytest.mark.parametrize("u", [0.0, 0.25, 0.5, 0.9, 1.0])
+def test_value_round_trip(u):
+    parameter = Parameter("lg", "length", 0.5, 20.0, False)
+    value = parameter.value(u)
+    assert 0.5 <= value <= 20.0
+    assert parameter.unit_of(value) == pytest.approx(u, abs=1e-12)
+
+
+def test_value_log_midpoint():
+    parameter = Parameter("wn", "width", 1.0, 100.0, False)
+    assert parameter.value(0.5) == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("u, expected", [(-0.2, 0.5), (-1e-9, 0.5), (1 + 1e-9, 20.0), (1.3, 20.0)])
+def test_value_clipped_outside_unit_range(u, expected):
+    parameter = Parameter("lg", "length", 0.5, 20.0, False)
+    assert parameter.value(u) == pytest.approx(expected, rel=1e-15)
+
+
+def test_point_round_trip(two_figures):
+    point = [0.1, 0.3, 0.5, 0.7, 0.9, 0.0]
+    back = two_figures.point(two_figures.values(point))
+    assert back == pytest.approx(point, abs=1e-12)
