@@ -74,9 +74,9 @@ def task(count=3, indices=None):
 def block(index, gain="61.5", idd="12.25", inside=()):
     lines = [f"{engine.MARK}_BEGIN {index}", "Reset re-loads circuit * toy", *inside]
     if gain is not None:
-        lines.append(f"{engine.MARK} {index} gain_db = {gain}")
+        lines.append(f"dhv{index}_gain_db = {gain}")
     if idd is not None:
-        lines.append(f"{engine.MARK} {index} idd_ua = {idd}")
+        lines.append(f"dhv{index}_idd_ua = {idd}")
     return lines + [f"{engine.MARK}_END {index}"]
 
 
@@ -141,15 +141,15 @@ def test_parse_error_outside_points_is_ignored():
 
 
 @pytest.mark.parametrize("lines", [
-    block(0) + [f"{engine.MARK}_BEGIN 1", f"{engine.MARK} 1 gain_db = 1", f"{engine.MARK} 1 gain_db = 2",
-                f"{engine.MARK} 1 idd_ua = 3", f"{engine.MARK}_END 1"],
-    block(0) + [f"{engine.MARK}_BEGIN 1", f"{engine.MARK} 1 gain_db = 1", f"{engine.MARK} 1 psrr_db = 2",
-                f"{engine.MARK} 1 idd_ua = 3", f"{engine.MARK}_END 1"],
+    block(0) + [f"{engine.MARK}_BEGIN 1", f"dhv1_gain_db = 1", f"dhv1_gain_db = 2",
+                f"dhv1_idd_ua = 3", f"{engine.MARK}_END 1"],
+    block(0) + [f"{engine.MARK}_BEGIN 1", f"dhv1_gain_db = 1", f"dhv1_psrr_db = 2",
+                f"dhv1_idd_ua = 3", f"{engine.MARK}_END 1"],
     block(1) + block(0),
     block(0) + block(0),
     block(0) + block(2),
     [f"{engine.MARK}_BEGIN 0", f"{engine.MARK}_BEGIN 0"] + block(0)[2:],
-    [f"{engine.MARK}_BEGIN 0", f"{engine.MARK} 1 gain_db = 1"],
+    [f"{engine.MARK}_BEGIN 0", f"dhv1_gain_db = 1"],
     block(0) + block(1) + block(2) + block(2),
 ], ids=["twice", "unasked", "out_of_order", "repeated", "skipped", "begin_twice", "other_index", "extra"])
 def test_parse_stale(lines):
@@ -160,7 +160,7 @@ def test_parse_stale(lines):
 def test_parse_lost_circuit_restarts_after_point():
     lost = ["Error on line 15388 or its substitute:", "could not find a valid modelname",
             "Error: circuit not parsed."]
-    stale = [f"{engine.MARK}_BEGIN 2", f"{engine.MARK} 2 gain_db = 61.5", f"{engine.MARK} 2 idd_ua = 12.25",
+    stale = [f"{engine.MARK}_BEGIN 2", f"dhv2_gain_db = 61.5", f"dhv2_idd_ua = 12.25",
              f"{engine.MARK}_END 2"]
     text = output(block(0, "70"), block(1, "", "", inside=lost), stale)
     figures, reasons, after = engine.parse(text, task(), 0)

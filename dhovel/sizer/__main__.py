@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from dhovel import kit
-from dhovel.sizer import engine, hybrid, problem
+from dhovel.sizer import engine, hybrid, problem, update
 
 
 def arguments(argv):
@@ -51,7 +51,7 @@ def main(argv=None):
         backend = engine.DaskBackend(options.scheduler)
     else:
         backend = engine.LocalBackend(options.workers, options.run_dir or Path("build/sizer") / sizing.name)
-    settings = hybrid.Settings(group=options.starts, iterations=options.iterations, method=options.method,
+    settings = update.Settings(group=options.starts, iterations=options.iterations, method=options.method,
                                prune=not options.no_prune, refill=not options.no_refill)
     evaluator = engine.Evaluator(sizing, backend)
     print(f"sizer: {sizing.name}, {sizing.size} parameters, {len(sizing.figures)} figures, corners "

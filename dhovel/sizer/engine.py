@@ -122,22 +122,21 @@ def tasks(problem, corner, points, indices, chunks):
 
 
 def deck(task, first):
-    """The task's deck from its point `first` on, with a control loop over the points."""
-    lines = [task.circuit, ".control", "setplot const"]
+    """The task's deck from its point `first` on, with one block of the control section for each point.
 
-    # Parameter values as vectors in the constant plot, which destroy all leaves alone
-    for column, name in enumerate(task.names):
-        values = " ".join(f"{point[column]:.12g}" for point in task.points[first:])
-        lines.append(f"compose dhv_{name} values {values}")
-    indices = " ".join(str(index) for index in task.indices[first:])
-    lines += [f"compose dhv_index values {indices}", "let dhv_k = 0", f"repeat {len(task.points) - first}",
-              "let dhv_i = dhv_index[dhv_k]", f"echo {MARK}_BEGIN $&dhv_i", "destroy all"]
-    lines += [f"unlet {name}" for name in task.figures]
-    for name in task.names:
-        lines += [f"let dhv_v = dhv_{name}[dhv_k]", f"alterparam {name} = $&dhv_v"]
-    lines += ["reset", task.body]
-    lines += [f"echo {MARK} $&dhv_i {name} = $&{name}" for name in task.figures]
-    lines += [f"echo {MARK}_END $&dhv_i", "let dhv_k = dhv_k + 1", "end", ".endc", ".end", ""]
+    Values are written out in full, because ngspice's $& substitution keeps only six digits, and each
+    figure is printed under a name that carries the point's index.
+    """
+    lines = [task.circuit, ".control"]
+    for point, index in zip(task.points[first:], task.indices[first:]):
+        lines += [f"echo {MARK}_BEGIN {index}", "destroy all"]
+        lines += [f"unlet {name}" for name in task.figures]
+        lines += [f"alterparam {name} = {value:.12g}" for name, value in zip(task.names, point)]
+        lines += ["reset", task.body]
+        for name in task.figures:
+            lines += [f"let dhv{index}_{name} = {name}", f"print dhv{index}_{name}"]
+        lines.append(f"echo {MARK}_END {index}")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -153,7 +152,7 @@ def parse(text, task, first):
     for line in text.split("\n"):
         begin = re.match(rf"{MARK}_BEGIN\s+(\S+)\s*$", line)
         end = re.match(rf"{MARK}_END\s+(\S+)\s*$", line)
-        value = re.match(rf"{MARK}\s+(\S+)\s+(\w+)\s*=\s*(.*?)\s*$", line)
+        value = re.match(r"\s*dhv(\d+)_(\w+)\s*=\s*(.*?)\s*$", line)
         if begin:
             index = _index(begin[1])
             if current is not None or position >= len(expected) or index != expected[position]:

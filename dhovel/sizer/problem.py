@@ -241,12 +241,17 @@ def _corners(data, path):
     defined = {}
     for entry in table.get("corner", []):
         _known(entry, CORNER_KEYS, f"{limits.name}: corner")
+        if "name" not in entry:
+            raise ProblemError(f"{limits.name}: a corner has no key 'name'")
         defined[entry["name"]] = entry
     corners = []
     for name in names:
         if name not in defined:
             raise ProblemError(f"problem: key 'corners' names {name!r}, which {limits.name} does not define")
         entry = defined[name]
+        for key in ("process", "vdd", "temp"):
+            if key not in entry:
+                raise ProblemError(f"{limits.name}: corner {name}: missing key '{key}'")
         params = tuple(sorted((entry.get("params") or {}).items()))
         corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
                               entry.get("res", "typical"), entry.get("cap", "typical"), params))
