@@ -58,7 +58,7 @@ def main(argv=None):
           f"{', '.join(corner.name for corner in sizing.corners)}, {options.starts} units, seed {options.seed}, "
           f"{backend.workers} workers", flush=True)
     try:
-        result = hybrid.run(sizing, evaluator, settings, seed=options.seed)
+        result = hybrid.run(sizing, evaluator, settings, seed=options.seed, log=lambda line: print(line, flush=True))
     except engine.EngineError as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1
