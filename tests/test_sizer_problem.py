@@ -230,6 +230,10 @@ def test_parameter_without_param_line(tmp_path):
     refused(tmp_path, variant(template="no_param.sp"), "parameter cc", "no_param.sp", ".param")
 
 
+def test_figure_without_print_line(tmp_path):
+    refused(tmp_path, variant(template="no_print.sp"), "figure idd_ua", "no_print.sp", "print idd_ua")
+
+
 def test_missing_template(tmp_path):
     refused(tmp_path, variant(template=str(tmp_path / "absent.sp")), "'template'", "absent.sp")
 

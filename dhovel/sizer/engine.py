@@ -121,20 +121,32 @@ def tasks(problem, corner, points, indices, chunks):
     return result
 
 
+def indexed(body, figures, index):
+    """The template's body with each figure printed under a name that carries the point's index.
+
+    A figure is printed where the body prints it, because its vector lives in the plot of the analysis
+    that made it and is out of reach once a later analysis runs.
+    """
+    def rename(match):
+        name = match[2].lower()
+        if name not in figures:
+            return match[0]
+        return f"{match[1]}let dhv{index}_{name} = {name}\n{match[1]}print dhv{index}_{name}"
+
+    return re.sub(r"^(\s*)print\s+(\w+)\s*$", rename, body, flags=re.M | re.I)
+
+
 def deck(task, first):
     """The task's deck from its point `first` on, with one block of the control section for each point.
 
-    Values are written out in full, because ngspice's $& substitution keeps only six digits, and each
-    figure is printed under a name that carries the point's index.
+    Values are written out in full, because ngspice's $& substitution keeps only six digits.
     """
     lines = [task.circuit, ".control"]
     for point, index in zip(task.points[first:], task.indices[first:]):
         lines += [f"echo {MARK}_BEGIN {index}", "destroy all"]
         lines += [f"unlet {name}" for name in task.figures]
         lines += [f"alterparam {name} = {value:.12g}" for name, value in zip(task.names, point)]
-        lines += ["reset", task.body]
-        for name in task.figures:
-            lines += [f"let dhv{index}_{name} = {name}", f"print dhv{index}_{name}"]
+        lines += ["reset", indexed(task.body, task.figures, index)]
         lines.append(f"echo {MARK}_END {index}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

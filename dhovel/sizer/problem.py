@@ -258,9 +258,10 @@ def _corners(data, path):
     return corners
 
 
-def _check_template(template, parameters):
+def _check_template(template, parameters, figures):
     text = template.read_text()
-    if not re.search(r"^\s*\.control\b", text, re.M | re.I) or not re.search(r"^\s*\.endc\b", text, re.M | re.I):
+    control = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", text, re.M | re.I | re.S)
+    if not control:
         raise ProblemError(f"problem: key 'template' names {template.name}, which has no .control block")
     defined = set()
     for line in re.findall(r"^\s*\.param\s+(.*)$", text, re.M | re.I):
@@ -268,6 +269,11 @@ def _check_template(template, parameters):
     for parameter in parameters:
         if parameter.name not in defined:
             raise ProblemError(f"parameter {parameter.name}: the template {template.name} has no .param for it")
+    printed = {name.lower() for name in re.findall(r"^\s*print\s+(\w+)\s*$", control[1], re.M | re.I)}
+    for figure in figures:
+        if figure.name not in printed:
+            raise ProblemError(f"figure {figure.name}: the template {template.name} has no line "
+                               f"'print {figure.name}' in its .control block")
 
 
 def load(path):
@@ -293,5 +299,5 @@ def load(path):
     named = set()
     figures = [_figure(table, index, named) for index, table in enumerate(data["figure"])]
     corners = _corners(data, path)
-    _check_template(template, parameters)
+    _check_template(template, parameters, figures)
     return Problem(name, path, template, parameters, figures, corners)

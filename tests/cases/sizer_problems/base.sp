@@ -10,5 +10,7 @@ xc out 0 sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 op
 let gain_db = 20*log10(abs(v(g)))
 let idd_ua = -i(vs)*1e6
+print gain_db
+print idd_ua
 .endc
 .end
