@@ -1,0 +1,104 @@
+Two-stage Miller OTA, open-loop AC and follower slew, 1 pF load
+
+* Hand-sized starting point. No size sits on an edge of the kit's model bins (L of 1, 2 or 4 um,
+* W of 1, 3, 7, 15 or 20 um), where rounding can select either bin and move the figures.
+.param ibias=1u wb=3.8 lb=5
+.param w1=10 w3=2 w5=16 w6=24 w7=96
+.param l1=2.2 l3=0.9 l5=5
+.param cc=8.5 rz=5.25
+
+.subckt miller_ota vdd vss inp inn out ibias
+
+* bias diode
+XB ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={wb} nf=1 ad={wb*0.29} as={wb*0.29}
++ pd={2*(wb+0.29)} ps={2*(wb+0.29)} nrd={0.14/wb} nrs={0.14/wb} sa=0 sb=0 sd=0 mult=1 m=1
+
+* tail and input pair
+X5 tail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={l5} W={w5} nf=1 ad={w5*0.29} as={w5*0.29}
++ pd={2*(w5+0.29)} ps={2*(w5+0.29)} nrd={0.14/w5} nrs={0.14/w5} sa=0 sb=0 sd=0 mult=1 m=1
+X1 mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 L={l1} W={w1} nf=1 ad={w1*0.29} as={w1*0.29}
++ pd={2*(w1+0.29)} ps={2*(w1+0.29)} nrd={0.14/w1} nrs={0.14/w1} sa=0 sb=0 sd=0 mult=1 m=1
+X2 first inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 L={l1} W={w1} nf=1 ad={w1*0.29} as={w1*0.29}
++ pd={2*(w1+0.29)} ps={2*(w1+0.29)} nrd={0.14/w1} nrs={0.14/w1} sa=0 sb=0 sd=0 mult=1 m=1
+
+* mirror load
+X3 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w3} nf=1 ad={w3*0.29} as={w3*0.29}
++ pd={2*(w3+0.29)} ps={2*(w3+0.29)} nrd={0.14/w3} nrs={0.14/w3} sa=0 sb=0 sd=0 mult=1 m=1
+X4 first mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w3} nf=1 ad={w3*0.29} as={w3*0.29}
++ pd={2*(w3+0.29)} ps={2*(w3+0.29)} nrd={0.14/w3} nrs={0.14/w3} sa=0 sb=0 sd=0 mult=1 m=1
+
+* second stage
+X6 out first vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w6} nf=1 ad={w6*0.29} as={w6*0.29}
++ pd={2*(w6+0.29)} ps={2*(w6+0.29)} nrd={0.14/w6} nrs={0.14/w6} sa=0 sb=0 sd=0 mult=1 m=1
+X7 out ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={l5} W={w7} nf=1 ad={w7*0.29} as={w7*0.29}
++ pd={2*(w7+0.29)} ps={2*(w7+0.29)} nrd={0.14/w7} nrs={0.14/w7} sa=0 sb=0 sd=0 mult=1 m=1
+
+* Compensation, MIM bottom plate on the output. The nulling resistor is a triode NMOS with its
+* gate at VDD and a fixed width, so its length rz sets the resistance.
+XRZ first vdd zero vss sky130_fd_pr__nfet_g5v0d10v5 L={rz} W=1.5 nf=1 ad=0.435 as=0.435
++ pd=3.58 ps=3.58 nrd=0.0933333 nrs=0.0933333 sa=0 sb=0 sd=0 mult=1 m=1
+XCC zero out sky130_fd_pr__cap_mim_m3_1 W={cc} L={cc} mult=1 m=1
+.ends
+
+* open loop: the servo holds the output at DC and opens the loop above a few uHz
+Vdda vdda 0 {vdd}
+Ibiasa ibiasa 0 {ibias}
+Vina inpa 0 dc 1.0 ac 1
+Vrefa refa 0 1.0
+Lservo outa inna 1G
+Cservo inna refa 1
+Cloada outa 0 1p
+xopen vdda 0 inpa inna outa ibiasa miller_ota
+
+* unity-gain follower stepped from 1.0 V to 2.0 V and back
+Vddb vddb 0 {vdd}
+Ibiasb ibiasb 0 {ibias}
+Vinb inpb 0 pulse(1.0 2.0 20n 1n 1n 399n 1)
+Cloadb outb 0 1p
+xfollow vddb 0 inpb outb outb ibiasb miller_ota
+
+.control
+op
+let power_mw = -v(vdda) * i(vdda) * 1000
+print power_mw
+
+* open-loop gain and margins
+ac dec 10 1 1g
+let gain = vdb(outa)
+let phase = 180 / pi * cph(v(outa))
+let gain_db = gain[0]
+print gain_db
+meas ac ubw when gain = 0 fall = 1
+meas ac phase_ubw find phase at = ubw
+let ubw_mhz = ubw / 1e6
+let pm_deg = 180 + phase_ubw
+print ubw_mhz
+print pm_deg
+
+* Gain margin at the -180 deg crossing with the most gain, which is the first while the gain falls,
+* interpolated between the two points around it.
+* Where the phase never reaches -180 deg, the gain at 1 GHz is used instead, so gm_db is then a lower bound.
+let last = length(gain) - 1
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let phase_before = phase[0, last - 1]
+let phase_after = phase[1, last]
+let crossing = (phase_before gt -180) * (phase_after le -180)
+let step = abs(phase_before - phase_after) + 1 - crossing
+let gain_cross = gain_before + (gain_after - gain_before) * (phase_before + 180) / step
+let crossed = vecmax(crossing)
+let gain_first = vecmax(crossing * gain_cross - (1 - crossing) * 1000)
+let gm_db = -(crossed * gain_first + (1 - crossed) * gain[last])
+print gm_db
+
+* follower slew, 10 to 90% of the 1 V step
+tran 5n 820n 0 5n
+meas tran rise_start when v(outb) = 1.1 rise = 1 td = 20n
+meas tran rise_end when v(outb) = 1.9 rise = 1 td = 20n
+meas tran fall_start when v(outb) = 1.9 fall = 1 td = 420n
+meas tran fall_end when v(outb) = 1.1 fall = 1 td = 420n
+let slew_rise = 0.8 / (rise_end - rise_start) / 1e6
+let slew_fall = 0.8 / (fall_end - fall_start) / 1e6
+let slew_vus = (slew_rise + slew_fall - abs(slew_rise - slew_fall)) / 2
+print slew_vus
+.endc
