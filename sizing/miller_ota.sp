@@ -68,21 +68,35 @@ let gain = vdb(outa)
 let phase = 180 / pi * cph(v(outa))
 let gain_db = gain[0]
 print gain_db
-meas ac ubw when gain = 0 fall = 1
-meas ac phase_ubw find phase at = ubw
+
+* Neighbouring points of the sweep, for crossings interpolated between them
+let last = length(gain) - 1
+let order = vector(last)
+let frequency_before = real(frequency[0, last - 1])
+let frequency_after = real(frequency[1, last])
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let phase_before = phase[0, last - 1]
+let phase_after = phase[1, last]
+
+* Unity-gain frequency at the first fall through 0 dB, interpolated on the logarithmic grid.
+* A gain that never reaches 0 dB gives no bandwidth and no margin (0 MHz and 0 deg), and a gain still
+* above 0 dB at 1 GHz gives 1 GHz and the margin there, so that every point has figures to compare.
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let top = (1 - found) * (gain[last] gt 0)
+let ubw = found * frequency_before[k] * exp(part * ln(frequency_after[k] / frequency_before[k])) + top * real(frequency[last])
+let phase_ubw = found * (phase_before[k] + (phase_after[k] - phase_before[k]) * part) + top * phase[last]
 let ubw_mhz = ubw / 1e6
-let pm_deg = 180 + phase_ubw
+let pm_deg = (found + top) * (180 + phase_ubw)
 print ubw_mhz
 print pm_deg
 
 * Gain margin at the -180 deg crossing with the most gain, which is the first while the gain falls,
 * interpolated between the two points around it.
 * Where the phase never reaches -180 deg, the gain at 1 GHz is used instead, so gm_db is then a lower bound.
-let last = length(gain) - 1
-let gain_before = gain[0, last - 1]
-let gain_after = gain[1, last]
-let phase_before = phase[0, last - 1]
-let phase_after = phase[1, last]
 let crossing = (phase_before gt -180) * (phase_after le -180)
 let step = abs(phase_before - phase_after) + 1 - crossing
 let gain_cross = gain_before + (gain_after - gain_before) * (phase_before + 180) / step
@@ -91,14 +105,36 @@ let gain_first = vecmax(crossing * gain_cross - (1 - crossing) * 1000)
 let gm_db = -(crossed * gain_first + (1 - crossed) * gain[last])
 print gm_db
 
-* follower slew, 10 to 90% of the 1 V step
+* Follower slew from 10 to 90% of the 1 V step, the slower of rise and fall.
+* An edge that does not reach 90% within 400 ns of the step is slower than about 2.25 V/us and reads 0.
 tran 5n 820n 0 5n
-meas tran rise_start when v(outb) = 1.1 rise = 1 td = 20n
-meas tran rise_end when v(outb) = 1.9 rise = 1 td = 20n
-meas tran fall_start when v(outb) = 1.9 fall = 1 td = 420n
-meas tran fall_end when v(outb) = 1.1 fall = 1 td = 420n
-let slew_rise = 0.8 / (rise_end - rise_start) / 1e6
-let slew_fall = 0.8 / (fall_end - fall_start) / 1e6
+let out = v(outb)
+let last = length(out) - 1
+let order = vector(last)
+let time_before = time[0, last - 1]
+let time_after = time[1, last]
+let out_before = out[0, last - 1]
+let out_after = out[1, last]
+let rising = (time_before ge 20n) * (time_after le 420n)
+let falling = time_before ge 420n
+let cross_a = rising * (out_before lt 1.1) * (out_after ge 1.1)
+let cross_b = rising * (out_before lt 1.9) * (out_after ge 1.9)
+let cross_c = falling * (out_before gt 1.9) * (out_after le 1.9)
+let cross_d = falling * (out_before gt 1.1) * (out_after le 1.1)
+let found_a = vecmax(cross_a)
+let found_b = vecmax(cross_b)
+let found_c = vecmax(cross_c)
+let found_d = vecmax(cross_d)
+let at_a = found_a * vecmin(cross_a * order + (1 - cross_a) * 1e9)
+let at_b = found_b * vecmin(cross_b * order + (1 - cross_b) * 1e9)
+let at_c = found_c * vecmin(cross_c * order + (1 - cross_c) * 1e9)
+let at_d = found_d * vecmin(cross_d * order + (1 - cross_d) * 1e9)
+let time_a = time_before[at_a] + (time_after[at_a] - time_before[at_a]) * (1.1 - out_before[at_a]) / (out_after[at_a] - out_before[at_a] + 1 - found_a)
+let time_b = time_before[at_b] + (time_after[at_b] - time_before[at_b]) * (1.9 - out_before[at_b]) / (out_after[at_b] - out_before[at_b] + 1 - found_b)
+let time_c = time_before[at_c] + (time_after[at_c] - time_before[at_c]) * (1.9 - out_before[at_c]) / (out_after[at_c] - out_before[at_c] - 1 + found_c)
+let time_d = time_before[at_d] + (time_after[at_d] - time_before[at_d]) * (1.1 - out_before[at_d]) / (out_after[at_d] - out_before[at_d] - 1 + found_d)
+let slew_rise = found_a * found_b * 0.8 / (time_b - time_a + 1 - found_a * found_b) / 1e6
+let slew_fall = found_c * found_d * 0.8 / (time_d - time_c + 1 - found_c * found_d) / 1e6
 let slew_vus = (slew_rise + slew_fall - abs(slew_rise - slew_fall)) / 2
 print slew_vus
 .endc

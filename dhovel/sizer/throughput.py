@@ -1,12 +1,14 @@
 # Throughput of batched evaluation
 
 import argparse
+import dataclasses
 import os
 import sys
 import time
 
 import numpy
 
+from dhovel import kit
 from dhovel.sizer import engine, problem
 
 
@@ -23,6 +25,7 @@ def main(argv=None):
     parser.add_argument("problem")
     parser.add_argument("--points", type=int, default=160, help="points of each batched run")
     parser.add_argument("--single", type=int, default=16, help="points run one ngspice process each")
+    parser.add_argument("--library", type=int, default=4, help="points run one process each, loading the models by .lib")
     parser.add_argument("--workers", default="1,2,4,8", help="worker counts of the scaling runs")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--run-dir", default="build/sizer/throughput")
@@ -30,6 +33,8 @@ def main(argv=None):
     sizing = problem.load(options.problem)
     corner = sizing.corners[0]
     sizing.corners = [corner]
+    if (corner.res, corner.cap) != ("typical", "typical"):
+        parser.error(f"corner {corner.name} has its own passives, which a .lib section does not load")
     generator = numpy.random.default_rng(options.seed)
     points = [sizing.values(point) for point in generator.random((options.points, sizing.size))]
     print(f"throughput: {sizing.name} at {corner.name}, {options.points} points, seed {options.seed}, "
@@ -40,6 +45,16 @@ def main(argv=None):
     folder = os.path.join(options.run_dir, "single")
     single_rate, seconds = rate(lambda: [engine.run_task(task, folder) for task in single], options.single)
     print(f"one process per point: {options.single} points in {seconds:.2f} s, {single_rate:.2f} points/s", flush=True)
+
+    # The same with the models loaded by .lib, the form that takes seconds, for reference
+    library = kit.kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+    loaded = [dataclasses.replace(task, circuit=task.circuit.replace(engine.header(corner).split("\n.temp")[0],
+                                                                     f".lib {library} {corner.process}"))
+              for task in single[:options.library]]
+    folder = os.path.join(options.run_dir, "library")
+    library_rate, seconds = rate(lambda: [engine.run_task(task, folder) for task in loaded], options.library)
+    print(f"one process per point, models loaded by .lib: {options.library} points in {seconds:.2f} s, "
+          f"{library_rate:.3f} points/s", flush=True)
 
     # Batches over 1, 2, 4 and 8 workers
     rates = {}
@@ -54,6 +69,8 @@ def main(argv=None):
     # Ratio and scaling
     first = min(rates)
     print(f"ratio, batched on {first} worker against one process per point: {rates[first] / single_rate:.1f}")
+    print(f"ratio, batched on {first} worker against one process per point loading the models by .lib: "
+          f"{rates[first] / library_rate:.1f}")
     for workers, value in rates.items():
         print(f"scaling at {workers} workers: {value / (rates[first] * workers / first) * 100:.0f}% of linear")
     return 0
