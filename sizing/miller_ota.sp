@@ -57,6 +57,9 @@ Vinb inpb 0 pulse(1.0 2.0 20n 1n 1n 399n 1)
 Cloadb outb 0 1p
 xfollow vddb 0 inpb outb outb ibiasb miller_ota
 
+* Gear integration, because a point far from a working bias can ring and take thousands of trapezoidal steps
+.option method=gear
+
 .control
 op
 let power_mw = -v(vdda) * i(vdda) * 1000

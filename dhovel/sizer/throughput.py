@@ -56,6 +56,12 @@ def main(argv=None):
     print(f"one process per point, models loaded by .lib: {options.library} points in {seconds:.2f} s, "
           f"{library_rate:.3f} points/s", flush=True)
 
+    # The same points batched in one process
+    evaluator = engine.Evaluator(sizing, engine.LocalBackend(1, os.path.join(options.run_dir, "same")))
+    batched_rate, seconds = rate(lambda: evaluator.evaluate_values(points[:options.single]), options.single)
+    print(f"batched, the same {options.single} points in one process: {seconds:.2f} s, {batched_rate:.2f} points/s",
+          flush=True)
+
     # Batches over 1, 2, 4 and 8 workers
     rates = {}
     for workers in (int(word) for word in options.workers.split(",")):
@@ -67,10 +73,9 @@ def main(argv=None):
               f"{failed} without a result", flush=True)
 
     # Ratio and scaling
+    print(f"ratio, batched against one process per point: {batched_rate / single_rate:.1f}")
+    print(f"ratio, batched against one process per point loading the models by .lib: {batched_rate / library_rate:.1f}")
     first = min(rates)
-    print(f"ratio, batched on {first} worker against one process per point: {rates[first] / single_rate:.1f}")
-    print(f"ratio, batched on {first} worker against one process per point loading the models by .lib: "
-          f"{rates[first] / library_rate:.1f}")
     for workers, value in rates.items():
         print(f"scaling at {workers} workers: {value / (rates[first] * workers / first) * 100:.0f}% of linear")
     return 0
