@@ -46,17 +46,17 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - A gradient step was taken only when the distance improved by more than delta, the reverse of line 1 of Algorithm 1. A unit locked at 0.050 that improves to 0.046 with delta = 0.01 keeps stepping back and stops after theta iterations just short of the specification.
      - Degrades the sizer proof.
      - A gradient step is taken whenever the distance has not grown by more than delta, any improvement included, and always on the first iteration.
-     - Open: a unit test in which small improvements keep descending, and one in which growth past delta steps back.
+     - tests/test_sizer_update.py: test_small_improvements_keep_descending, test_growth_past_delta_steps_back (from 0.050, a growth to 0.0599 steps and to 0.0601 steps back), test_first_iteration_and_failures and test_update_step_and_back_on_a_unit.
    * - R8
      - In one ngspice process with L = 1, 25 and 2 um, the 25 um point failed to parse and the second and third points both printed the current of the first, with exit status 0. DE mutation can also leave [0, 1]. Stale figures zero the gradients and can count a start as meeting the specification.
      - Blocks release of the sizer.
      - Points are clipped to [0, 1], ranges lie inside the model bins, and differences at an upper bound are taken inward. Old plots are destroyed before each point, every point prints its own index, and the process restarts after a parse error. A failed point scores worst and is left out of the gradient.
-     - Open: a batch test with an out-of-bin point in the middle, whose neighbours must keep their own figures.
+     - tests/test_sizer_engine.py: test_out_of_bin_point_fails_at_every_corner, test_neighbours_keep_own_figures and test_neighbours_equal_points_alone (L = 1, 25, 2 and 4 um in one batch at tt, ss_hot and ff_cold), test_restart_with_one_point_left, the parse tests of stale output, and tests/test_sizer_update.py: test_failed_probe_left_out_of_gradient, test_step_clipped_at_both_bounds and test_difference_inward_at_the_upper_bound. tests/test_sizer_hybrid.py: test_mutation_and_crossover_clipped_at_both_bounds.
    * - R9
      - With 4 units in the CI short form, three stop together at theta = 5, leaving one unit that continues and no two distinct DE partners. A draw without replacement raises, and a draw with replacement collapses the mutation to x_best.
      - Blocks release of the sizer.
      - When fewer than two units continue, partners are drawn from the whole group other than the refilled unit. A group of fewer than three gets a new seeded point, and a refilled unit starts fresh.
-     - Open: unit tests with a group of three in which two stop together, and with every unit stopped.
+     - tests/test_sizer_hybrid.py: test_partners_group_of_three_two_stopped, test_partners_all_stopped, test_group_of_two_draws_a_new_point and test_refilled_units_are_new. The CI short form (`make sizer-short`, 4 units) runs the same code on the Miller OTA.
    * - R10
      - CI ran the tests and sign-off but built nothing. Because build/ is never committed, drc, lvs and pex fail on missing files once a pending row is removed.
      - Blocks release.
@@ -86,12 +86,12 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - Where r is at or below a = 0.5, the update moves only bias-type parameters, but a Pelgrom offset figure depends on device areas alone. An input pair of 11.5 um2 or less gives 5 mV or more, so about 29% of starts drawn log-uniformly freeze until a refill replaces them.
      - Degrades the sizer and threshold_sigma.
      - A figure that depends on areas alone is held by the parameter ranges (each input device at least 100 um2), not by the specification.
-     - Open: the problem file of the neuron's OTA, and a sizer test on an analytic problem in which one figure depends only on a parameter that is not bias-type.
+     - tests/test_sizer_update.py: test_figure_of_a_non_bias_parameter_stays_below_a. sizing/miller_ota.toml holds its input pair to 8 um2 or more by the ranges of w1 and l1. Open: the problem file of the neuron's OTA, with each input device at least 100 um2.
    * - R16
      - The kit's ss and ff library sections load different model cards, so alterparam cannot move one ngspice process from corner to corner. Both sections also load typical passives, so at ff_cold the sizer would see Cc 12% high and a phase margin about 2 deg better than sign-off measures.
      - Degrades phase_margin and the simulation counts of the proof.
      - Each corner has its own worker process, which sets the corner's capacitor and resistor values from the kit's passive-corner files, and every corner run counts as one simulation.
-     - Open: a sizer test in which the same point gives different Cc-dependent figures at ss_hot and ff_cold, and these match ``signoff sim`` at one point.
+     - tests/test_sizer_signoff.py: test_corners_differ (UBW 21.04 against 25.49 MHz, phase margin 79.5 against 61.5 deg at the default point), test_engine_matches_signoff_sim at ss_hot and ff_cold (every figure to the last digit that ``signoff sim`` prints) and test_typical_passives_would_be_caught; tests/test_sizer_engine.py checks the passive files of each corner's header, and test_simulations_count counts every corner run.
    * - R17
      - Plotted against iterations, as in Figure 4 of the paper, an iteration of the hybrid costs about 280 simulations and one of DE or PSO 20, so the curves do not compare like costs.
      - Degrades the comparison in the proof.

@@ -1,6 +1,215 @@
 Sizer
 =====
 
+The sizer chooses the device dimensions of a circuit so that its simulated figures meet a specification. It follows the hybrid method of the paper Acceleration for Efficient Automated Generation of Operational Amplifiers (sections 2 and 3.1). A group of units starts from points drawn from a seed. Each unit descends on its own by the deterministic parameter update of the paper's Algorithm 1, and a unit that stops improving is replaced by a new unit made by differential-evolution mutation and crossover from the others (Algorithm 2). Every figure comes from ngspice with the kit's own models, run in batch by a pool of workers.
+
+A point is a vector of parameters in normalized logarithmic units, each in [0, 1] between the parameter's minimum and maximum. The distance of a point to the specification is the sum of the normalized shortfalls of its figures, a shortfall being how far a figure misses its bound divided by the bound. The distance is zero exactly when every figure meets its bound, and the sizer stops as soon as any unit reaches zero.
+
+Writing a problem
+-----------------
+
+A problem is a TOML file, sizing/NAME.toml, beside a template deck. sizing/miller_ota.toml sizes the two-stage Miller OTA of the paper against the paper's specification and is the example used here.
+
+.. code-block:: toml
+
+   name = "miller_ota"
+   template = "miller_ota.sp"
+   limits = "../signoff/lif_neuron.limits.toml"
+   corners = ["tt"]
+
+   [[parameter]]
+   name = "ibias"
+   type = "current"
+   min = 0.5e-6
+   max = 20e-6
+   bias = true
+   unit = "A"
+
+   [[figure]]
+   name = "power_mw"
+   sense = "max"
+   bound = 0.1
+   unit = "mW"
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Key
+     - Required
+     - Meaning
+   * - name
+     - yes
+     - the problem's name, which also names its run folder, build/sizer/NAME
+   * - template
+     - yes
+     - the template deck, relative to the problem file
+   * - limits
+     - no
+     - a locked limits file in signoff/ whose corners the problem uses
+   * - corners
+     - no
+     - corner names from the limits file (default tt; without a limits file only tt, at 3.3 V and 27 C, is allowed)
+   * - parameter
+     - yes
+     - one table for each parameter, with name, type, min, max and bias, and optionally unit and about
+   * - figure
+     - yes
+     - one table for each figure, with name, sense and bound, and optionally unit and about
+
+A parameter's type is one of current, voltage, width, length, resistor and capacitor, and bias = true marks a bias-type parameter (the bias current and the sizes of the bias circuit). The types decide how the update groups the parameters, and the bias flag decides how it weights them. Widths and lengths are in um, as the kit's thick-oxide models read them. Because every Dhovel cell uses only the two thick-oxide transistors and the MIM capacitor, a resistor is the length in um of a triode transistor and a capacitor is the side in um of a square cap_mim_m3_1. The ranges must lie inside the kit's model bins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Type
+     - Allowed range
+   * - width
+     - 0.42 um to 100 um
+   * - length, resistor
+     - 0.5 um to 20 um
+   * - capacitor
+     - 2 um to 30 um (side of the MIM square)
+   * - current, voltage
+     - any positive range
+
+A figure's sense is min (the figure must be at least its bound) or max (at most its bound). The bound must not be zero, because shortfalls are divided by it. Parameter and figure names are lower case, and a parameter must not take the name of an ngspice function (ln is the natural logarithm, for example) or vdd, which the sizer sets from the corner.
+
+A problem file that cannot be run is refused before anything is simulated, with a message that names the parameter, figure or key at fault. This covers a missing or unknown key, a range outside the model bins, a bound without a sense, a corner that the limits file does not define, and a template that lacks a parameter's .param or a figure's print line.
+
+Note that a figure that depends only on device areas, such as an offset sigma from the Pelgrom coefficients, should be held by the parameter ranges rather than written as a figure. Below r = a (see Bias-aware weights) the update moves only bias-type parameters, so a figure that no bias-type parameter can move would hold a unit still until it is replaced. The input pair of miller_ota is held to 8 um2 or more in this way, by w1 from 8 um and l1 from 1 um.
+
+Writing a template
+------------------
+
+The template is a plain ngspice deck. Its first line is a title, and it holds a .param line for every parameter with a default value, the circuit with those parameters in braces, the testbenches fed from {vdd}, and one .control block. The sizer adds the kit's models for each corner, so the template loads no models of its own.
+
+The .control block runs the analyses and computes every figure as a vector of one value, printed by a line of the form ``print NAME`` right after it is computed. The block must not contain quit, set, write, plot, destroy, alterparam or reset, because the sizer repeats it once for every point. A figure must have a value at every point the sizer can reach. A measurement that finds nothing voids the point, so a figure that does not exist at a point should read as a value that fails its bound, as the Miller OTA's template does when the gain never reaches 0 dB (no bandwidth and no phase margin) or when the output never reaches 90% of its step (no slew).
+
+The same deck serves `signoff sim`, which drops the template's own subcircuit for a cell netlist of fixed sizes. tests/cases/sizer_signoff.toml does this for the Miller OTA at its default point, and the sizer's figures at ss_hot and ff_cold agree with those of `signoff sim` to the last digit that signoff prints.
+
+Running
+-------
+
+Run the sizer from the root of the repository:
+
+.. code-block:: sh
+
+   python -m dhovel.sizer sizing/miller_ota.toml --seed 1 --starts 20 --iterations 40 --workers 8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - --seed
+     - 1
+     - seed of the starting points and of every mutation and crossover
+   * - --starts
+     - 20
+     - units in the group (G)
+   * - --iterations
+     - 40
+     - iterations at most (N)
+   * - --workers
+     - one per core
+     - ngspice processes at once
+   * - --corners
+     - the problem's
+     - a comma-separated subset of the problem's corners
+   * - --method
+     - type
+     - the correction of equations (8) and (9), or unified (5, 6) or individual (7, 4)
+   * - --no-prune
+     -
+     - keep every gradient
+   * - --no-refill
+     -
+     - leave stopped units stopped (the paper's GroupDeter)
+   * - --scheduler
+     -
+     - address of a Dask scheduler, to run the simulations on a cluster
+   * - --run-dir
+     - build/sizer/NAME
+     - folder of the workers' run folders
+
+A run with the same seed, problem and options repeats exactly. The sizer exits with status 2 when the problem is refused and 1 when a worker crashes or prints output that cannot be trusted. A run that ends without meeting the specification exits 0 and reports its best point.
+
+CI runs a short form at tt with 4 units and 5 iterations (`make sizer-short`).
+
+Progress lines
+--------------
+
+The sizer prints one line before it starts and one line after every iteration:
+
+.. code-block:: text
+
+   sizer: miller_ota, 13 parameters, 6 figures, corners tt, 4 units, seed 1, 2 workers
+   iteration 1: best 0.8123 (power_mw=0.1421 gain_db=55.1 ubw_mhz=12.3 pm_deg=41.2 gm_db=7.9 slew_vus=18.2), finished 0, stopped 0, continuing 4, simulations 56, 3.1 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - best
+     - the group's best distance so far, followed by that point's figures, each the worst over the corners
+   * - finished
+     - units whose best point meets the specification
+   * - stopped
+     - units that went theta (5) iterations without improving, counted before they are replaced
+   * - continuing
+     - units still descending
+   * - simulations
+     - ngspice runs so far, counting every point at every corner, finite differences included
+   * - last field
+     - seconds since the start
+
+An iteration of the hybrid sizer costs one simulation per parameter per unit for the finite differences and one for the unit's own point, at every corner, so 14 simulations per unit and corner for the Miller OTA. At the end the sizer prints the best distance, the number of points that had no result, and the best point's parameter values and figures against their bounds.
+
+Evaluation engine
+-----------------
+
+Each corner runs in its own ngspice processes, because the kit's process corners are separate sections of its model library and alterparam cannot move a circuit from one to another. The sizer writes the corner's section out as plain .include lines and replaces its typical resistor and capacitor files with the corner's own (high at ss_hot, low at ff_cold), as the kit pairs its passive corners with typical transistors only. Every corner run of a point counts as one simulation.
+
+A batch of points is split among the workers, and each worker owns a run folder (build/sizer/NAME/workerK) with a .spiceinit that holds ngspice to one thread. One ngspice process loads the models once and then runs every point of its share from its control section. For each point the control section prints a start line with the point's index, destroys every plot, sets each parameter with alterparam and its full value, resets the circuit, runs the template's block, and prints each figure under a name that carries the index (dhv12_gain_db for point 12), then an end line. The engine reads the output in order and rejects it as stale when a point starts out of turn, when a figure appears under another point's index or twice, or when a figure is printed outside its point. An ngspice error or a failed measurement inside a point's lines voids that point. After an error that loses the circuit (a size outside the model bins, for example), the points that follow are run again in a new process.
+
+A point without a fresh result at any corner scores an infinite distance, which is the worst shortfall. It never becomes a unit's best point, and a finite-difference point without a result leaves its parameter out of that step's gradient.
+
+The pool is one of two backends with the same interface. The local backend runs a thread per worker on this machine. The Dask backend sends the same tasks to a dask.distributed cluster, each task running in a temporary folder on its worker, and gives the same figures as the local pool for the same points. To use it, start a scheduler and workers with one thread each (``dask scheduler`` and ``dask worker ADDRESS --nthreads 1``) on machines that have ngspice and the kit at the same PDK_ROOT, and pass the scheduler's address with --scheduler.
+
+Throughput
+----------
+
+The throughput run (runs/sizer_throughput.md) measures the Miller OTA problem at tt, with its operating point, AC sweep and follower transient, on 320 points drawn from seed 1 on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Points per second
+   * - one ngspice process per point
+     - 2.26
+   * - one process per point, models loaded by .lib
+     - 0.225
+   * - batched, 1 worker (the same 32 points)
+     - 6.87
+   * - batched, 1 worker
+     - 6.01
+   * - batched, 2 workers
+     - 12.27
+   * - batched, 4 workers
+     - 19.57
+   * - batched, 8 workers
+     - 42.06
+
+Batching is 3.0 times faster than one process per point, well short of the aim of 20. The models load in about 0.3 s as plain .include lines, and each point in a batch still costs about 80 ms for alterparam and reset, which parse the whole model deck again, beside about 20 ms of analyses. Against a process per point that loads the models by .lib, which takes about 5 s, batching is 30.5 times faster. Eight workers reach 87% of eight times the rate of one. To measure it again, run:
+
+.. code-block:: sh
+
+   python -m dhovel.sizer.throughput sizing/miller_ota.toml --points 320 --single 32 --library 4 --workers 1,2,4,8
+
 Reading of the update equations
 -------------------------------
 

@@ -4,7 +4,7 @@ Dhovel is a Python library of layout primitives for the thick-oxide analog devic
 
 Every device size is set in an xschem schematic. The layout generators read the sizes from the netlist that xschem writes, so a schematic and its layout cannot disagree on a size.
 
-A hybrid sizer that chooses device dimensions by running ngspice in batch, and a leaky integrate-and-fire neuron running from 3.3 V, are planned and not built yet. The same holds for the neuron's Verilog-A model (models/, compiled with OpenVAF) and its LEF view (lef/).
+The package also holds a hybrid sizer, which chooses device dimensions by running ngspice in batch (doc/sizer.rst). It sizes the two-stage Miller OTA of sizing/miller_ota.toml as its own example. A leaky integrate-and-fire neuron running from 3.3 V is planned and not built yet, and the same holds for the neuron's Verilog-A model (models/, compiled with OpenVAF) and its LEF view (lef/).
 
 ## Building and testing
 
@@ -15,7 +15,7 @@ Run both commands from the root of the repository. On a new machine that has the
 | `make` | builds every view into build/ and runs sign-off on every configuration in signoff/ |
 | `make test` | writes the netlists again and runs the tests with pytest |
 
-The Makefile sets up its own Python environment. The first command that needs Python creates a virtual environment in .venv and installs the package there with its test dependencies, so klayout, numpy and pytest come from PyPI. This is repeated whenever pyproject.toml is newer than the last installation. pip runs without a cache, so an empty HOME is fine. If python3 has no venv or ensurepip module, make stops and names the Debian package to install (python3.11-venv for Python 3.11). Note that the layouts always use the klayout module in .venv, because a virtual environment does not see a klayout module installed elsewhere on the machine.
+The Makefile sets up its own Python environment. The first command that needs Python creates a virtual environment in .venv and installs the package there with its test dependencies, so klayout, numpy, pytest and dask's distributed package come from PyPI. This is repeated whenever pyproject.toml is newer than the last installation. pip runs without a cache, so an empty HOME is fine. If python3 has no venv or ensurepip module, make stops and names the Debian package to install (python3.11-venv for Python 3.11). Note that the layouts always use the klayout module in .venv, because a virtual environment does not see a klayout module installed elsewhere on the machine.
 
 Another interpreter can be given on the command line (`make test PYTHON=/path/to/python3`). It must already have klayout, numpy and pytest, and .venv is then neither made nor used. The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own.
 
@@ -27,6 +27,14 @@ The times below were measured on this project's 8-core machine, in a fresh clone
 | `HOME=$(mktemp -d) taskset -c 0,1 make test`, after that | 11 s |
 | `HOME=$(mktemp -d) taskset -c 0,1 make`, with .venv in place | 28 s |
 | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, after `git clean -fdxq` | 63 s |
+
+## Sizing
+
+The sizer runs on a problem file, which names a template deck, the parameters with their ranges and the figures with their bounds:
+
+    .venv/bin/python -m dhovel.sizer sizing/miller_ota.toml --seed 1 --starts 20 --iterations 40
+
+It prints a line for every iteration and ends with the best point it found. `make sizer-short` runs the short form that CI runs (4 units and 5 iterations at tt). doc/sizer.rst describes the problem files, the options, the progress lines and the evaluation engine, and runs/sizer_throughput.md holds the throughput run.
 
 ## Output
 
@@ -72,17 +80,18 @@ The last line of the output is the verdict. A block counts as signed off only wh
 
 A check that cannot run, because of a missing file, a crash or a time-out, counts as failed. `make` runs every configuration before it exits, and exits non-zero when any of them does.
 
-CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, and python3.X-venv when python3 lacks venv), runs `make build` and `make test`, prints signoff/pending and runs sign-off once on each configuration. A run must finish within 60 minutes on two cores.
+CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, and python3.X-venv when python3 lacks venv), runs `make build`, `make test` and the sizer's short form (`make sizer-short`), prints signoff/pending and runs sign-off once on each configuration. A run must finish within 60 minutes on two cores.
 
 ## Repository layout
 
 | Folder | Contents |
 |---|---|
-| dhovel/ | the Python package: kit facts, the Magic device drawer, the primitives, the test cell generator and the netlist reader |
+| dhovel/ | the Python package: kit facts, the Magic device drawer, the primitives, the test cell generator, the netlist reader and the sizer (dhovel/sizer/) |
 | xschem/ | schematics and symbols of every primitive and test cell, and the netlist script |
 | benches/ | ngspice testbenches for sign-off |
 | signoff/ | the configuration, the locked limits files and the pending list |
-| doc/ | the primitives guide and the design review table |
+| doc/ | the primitives guide, the sizer guide and the design review table |
+| sizing/ | sizing problems, each a TOML file beside its template deck |
 | runs/ | short reports of runs made outside CI, each with its command |
 | tests/ | tests, with cases/ for inputs the project writes |
 
