@@ -7,21 +7,8 @@ import pytest
 
 from dhovel.sizer.hybrid import mutate, partners, refill, run
 from dhovel.sizer.problem import Figure, Parameter, Problem
+from sizer_fakes import Fake
 from dhovel.sizer.update import Settings
-
-
-class Fake:
-    """Evaluator of a function of the point, one simulation per point."""
-
-    def __init__(self, function):
-        self.function = function
-        self.simulations = 0
-        self.batches = []
-
-    def evaluate(self, points):
-        self.simulations += len(points)
-        self.batches.append(len(points))
-        return [self.function(np.array(point)) for point in points]
 
 
 def amplifier():

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from dhovel.sizer.problem import Figure, Parameter, Problem
+from sizer_fakes import Fake
 from dhovel.sizer.update import (
     Settings, Unit, decide, descent, gradient, gradient_step, knee, observe, probes, prune, score,
     step_back, update, weights,
@@ -14,20 +15,6 @@ from dhovel.sizer.update import (
 
 # Knee of the boundary curve at u = alpha D^2 = 0.64, as A = x / x_f
 KNEE_064 = 0.430787
-
-
-class Fake:
-    """Evaluator of a function of the point, one simulation per point."""
-
-    def __init__(self, function):
-        self.function = function
-        self.simulations = 0
-        self.batches = []
-
-    def evaluate(self, points):
-        self.simulations += len(points)
-        self.batches.append(len(points))
-        return [self.function(np.array(point)) for point in points]
 
 
 def make(parameters, figures):
