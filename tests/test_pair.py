@@ -7,18 +7,6 @@ from dhovel import kit, mos
 from dhovel.current_mirror import differential_pair
 
 
-@pytest.fixture
-def layout():
-    result = db.Layout()
-    result.dbu = 0.001
-    return result
-
-
-@pytest.fixture
-def cache(tmp_path):
-    return tmp_path / "devices"
-
-
 def region(block, layout, name):
     found = db.Region(block.cell.begin_shapes_rec(layout.layer(*kit.layer(name))))
     return found.merged()

@@ -10,18 +10,6 @@ from dhovel.current_mirror import current_mirror, differential_pair
 from dhovel.mim_array import check_columns, mim_array
 
 
-@pytest.fixture
-def layout():
-    result = db.Layout()
-    result.dbu = 0.001
-    return result
-
-
-@pytest.fixture
-def cache(tmp_path):
-    return tmp_path / "devices"
-
-
 def labels(cell, layout):
     found = set()
     for index in layout.layer_indexes():
