@@ -17,9 +17,9 @@ Run both commands from the root of the repository. On a new machine that has the
 
 The Makefile sets up its own Python environment. The first command that needs Python creates a virtual environment in .venv and installs the package there with its test dependencies, so klayout, numpy, pytest and dask's distributed package come from PyPI. This is repeated whenever pyproject.toml is newer than the last installation. pip runs without a cache, so an empty HOME is fine. If python3 has no venv or ensurepip module, make stops and names the Debian package to install (python3.11-venv for Python 3.11). Note that the layouts always use the klayout module in .venv, because a virtual environment does not see a klayout module installed elsewhere on the machine.
 
-Another interpreter can be given on the command line (`make test PYTHON=/path/to/python3`). It must already have klayout, numpy and pytest, and .venv is then neither made nor used. The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own.
+Another interpreter can be given on the command line (`make test PYTHON=/path/to/python3`). It must already have klayout, numpy, pytest and distributed, and .venv is then neither made nor used. The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own.
 
-The times below were measured on this project's 8-core machine, in a fresh clone with an empty HOME, with every run held to two cores by `taskset -c 0,1`.
+The times below were measured on this project's 8-core machine, in a fresh clone with an empty HOME, with every run held to two cores by `taskset -c 0,1` while other runs used the remaining cores.
 
 | Command | Time |
 |---|---|
