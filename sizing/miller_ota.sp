@@ -66,7 +66,7 @@ let power_mw = -v(vdda) * i(vdda) * 1000
 print power_mw
 
 * open-loop gain and margins
-ac dec 10 1 1g
+ac dec 50 1 1g
 let gain = vdb(outa)
 let phase = 180 / pi * cph(v(outa))
 let gain_db = gain[0]
@@ -110,8 +110,9 @@ print gm_db
 
 * Follower slew from 10 to 90% of the 1 V step, the slower of rise and fall.
 * An edge that does not reach 90% within the 400 ns after its step is slower than 2 V/us, and it reads
-* 2 V/us times the share of the 10 to 90% swing that it covered, so that slow points still have a slope.
-tran 5n 820n 0 5n
+* 2 V/us times the share of the way from 1.0 V to 90% that it covered, so that slow points keep a slope.
+* A fall from an output that never rose to 1.9 V reads as the rise does.
+tran 1n 820n 0 1n
 let out = v(outb)
 let last = length(out) - 1
 let order = vector(last)
@@ -153,11 +154,11 @@ let time_b = time_before[at_b] + (time_after[at_b] - time_before[at_b]) * share_
 let time_c = time_before[at_c] + (time_after[at_c] - time_before[at_c]) * share_c
 let time_d = time_before[at_d] + (time_after[at_d] - time_before[at_d]) * share_d
 
-* Share of the swing covered by an edge that ends short of 90%; an edge that passes both levels in no time
-* (a fall from an output that never rose) reads no slope
+* Share of the way to 90% covered by an edge that ends short of it
 let top = vecmax(rising * order)
-let covered_rise = (out_after[top] - 1.1) / 0.8
-let covered_fall = (1.9 - out[last]) / 0.8
+let started = out_after[top] ge 1.9
+let covered_rise = (out_after[top] - 1.0) / 0.9
+let covered_fall = (out_after[top] - out[last]) / 0.9
 let covered_rise = (covered_rise + abs(covered_rise)) / 2
 let covered_fall = (covered_fall + abs(covered_fall)) / 2
 let covered_rise = (covered_rise + 1 - abs(covered_rise - 1)) / 2
@@ -166,6 +167,7 @@ let both_rise = found_a * found_b
 let both_fall = found_c * found_d
 let slew_rise = both_rise * 0.8 / (time_b - time_a + 1 - both_rise + (time_b le time_a)) / 1e6 + (1 - both_rise) * 2 * covered_rise
 let slew_fall = both_fall * 0.8 / (time_d - time_c + 1 - both_fall + (time_d le time_c)) / 1e6 + (1 - both_fall) * 2 * covered_fall
+let slew_fall = started * slew_fall + (1 - started) * slew_rise
 let slew_vus = (slew_rise + slew_fall - abs(slew_rise - slew_fall)) / 2
 print slew_vus
 .endc

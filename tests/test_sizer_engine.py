@@ -204,7 +204,7 @@ def per_corner(problem_, backend):
 
 @pytest.fixture(scope="module")
 def r8_batch(toy, tmp_path_factory):
-    backend = Recording(workers=WORKERS, folder=tmp_path_factory.mktemp("r8"))
+    backend = Recording(workers=1, folder=tmp_path_factory.mktemp("r8"))
     evaluator = engine.Evaluator(toy, backend)
     results = evaluator.evaluate_values(toy_values(1, 25, 2, 4))
     outcomes = per_corner(toy, backend)
@@ -338,3 +338,30 @@ print current
     figures = engine.run_task(batch, tmp_path / "engine").figures
     print("hand", expected, "engine", figures[0]["idd_ua"])
     assert figures[0]["idd_ua"] == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# Every corner is cut into as many tasks as there are workers
+def test_tasks_fill_the_pool(toy, tmp_path):
+    backend = Recording(workers=2, folder=tmp_path)
+    results = engine.Evaluator(toy, backend).evaluate_values(toy_values(1, 2, 4, 6))
+    assert len(backend.outcomes) == 2 * len(toy.corners)
+    assert all(result is not None for result in results)
+
+
+# A first batch in which no point runs is a broken template, while a lone failing start is only a bad point
+def test_first_batch_all_failed_is_an_error(toy, tmp_path):
+    evaluator = engine.Evaluator(toy, engine.LocalBackend(workers=1, folder=tmp_path))
+    with pytest.raises(engine.EngineError, match="every point of the first batch failed at tt"):
+        evaluator.evaluate_values(toy_values(25, 30))
+
+
+def test_lone_failed_point_is_not_an_error(toy, tmp_path):
+    evaluator = engine.Evaluator(toy, engine.LocalBackend(workers=1, folder=tmp_path))
+    assert evaluator.evaluate_values(toy_values(25)) == [None]
+    assert evaluator.evaluate_values(toy_values(25, 30)) == [None, None]
+
+
+def test_later_batch_all_failed_is_not_an_error(toy, tmp_path):
+    evaluator = engine.Evaluator(toy, engine.LocalBackend(workers=1, folder=tmp_path))
+    assert evaluator.evaluate_values(toy_values(1, 25))[0] is not None
+    assert evaluator.evaluate_values(toy_values(25, 30)) == [None, None]

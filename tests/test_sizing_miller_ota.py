@@ -172,8 +172,8 @@ def test_a_dead_output_reads_no_slew(tmp_path):
 
 
 # The output must reach 90% (0.9 V) within the 400 ns after the step: 2.3 V/us does. At 2.2 V/us it ends
-# at 1.88 V, 97.5% of the way from 1.1 to 1.9 V, and reads 2 V/us times that share.
-@pytest.mark.parametrize("slew, reads", [(2.3, 2.3), (2.2, 1.95)])
+# at 1.88 V, 97.8% of the way from 1.0 to 1.9 V, and reads 2 V/us times that share.
+@pytest.mark.parametrize("slew, reads", [(2.3, 2.3), (2.2, 1.956)])
 def test_an_edge_either_side_of_the_window(tmp_path, slew, reads):
     log = run_ngspice(stand_in_deck(rise=slew * 1e-6, fall=20e-6), tmp_path)
     assert printed(log)["slew_vus"] == pytest.approx(reads, rel=0.03)

@@ -64,7 +64,12 @@ def main(argv=None):
         return 1
     finally:
         backend.close()
+    failures = Path(options.run_dir or Path("build/sizer") / sizing.name) / "failures.txt"
+    failures.parent.mkdir(parents=True, exist_ok=True)
+    failures.write_text("".join(f"{reason}\n" for reason in evaluator.reasons))
     report(sizing, result, evaluator)
+    if evaluator.reasons:
+        print(f"sizer: the reasons of the points without a result are in {failures}")
     return 0
 
 

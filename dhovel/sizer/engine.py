@@ -307,11 +307,13 @@ class Evaluator:
         self.simulations = 0
         self.failures = 0
         self.reasons = []
+        self.batches = 0
 
     def evaluate_values(self, values):
         """Figures of points given by parameter values, worst over corners, None where any corner has none."""
         corners = self.problem.corners
-        chunks = max(1, math.ceil(self.backend.workers / len(corners)))
+        # Every corner in as many tasks as there are workers, so that the waves of tasks fill the pool
+        chunks = self.backend.workers
         indices = list(range(len(values)))
         shares = [tasks(self.problem, corner, values, indices, chunks) for corner in corners]
         outcomes = iter(self.backend.run([task for share in shares for task in share]))
@@ -324,6 +326,13 @@ class Evaluator:
                 merged.reasons.update(outcome.reasons)
             by_corner.append(merged)
         self.simulations += len(values) * len(corners)
+        self.batches += 1
+
+        # A template that no point of the first batch can run is an error, not a set of bad points
+        for corner, merged in zip(corners, by_corner):
+            if self.batches == 1 and len(values) > 1 and all(merged.figures.get(index) is None for index in indices):
+                raise EngineError(f"every point of the first batch failed at {corner.name}: "
+                                  f"{merged.reasons.get(0, 'no reason given')}")
         results = []
         for index in indices:
             per_corner = []
