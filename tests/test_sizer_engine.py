@@ -204,7 +204,7 @@ def per_corner(problem_, backend):
 
 @pytest.fixture(scope="module")
 def r8_batch(toy, tmp_path_factory):
-    backend = Recording(workers=1, folder=tmp_path_factory.mktemp("r8"))
+    backend = Recording(workers=1, folder=tmp_path_factory.mktemp("r8"), tasks_per_worker=1)
     evaluator = engine.Evaluator(toy, backend)
     results = evaluator.evaluate_values(toy_values(1, 25, 2, 4))
     outcomes = per_corner(toy, backend)
@@ -340,11 +340,11 @@ print current
     assert figures[0]["idd_ua"] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
-# Every corner is cut into as many tasks as there are workers
+# Every corner is cut into twice as many tasks as there are workers
 def test_tasks_fill_the_pool(toy, tmp_path):
     backend = Recording(workers=2, folder=tmp_path)
-    results = engine.Evaluator(toy, backend).evaluate_values(toy_values(1, 2, 4, 6))
-    assert len(backend.outcomes) == 2 * len(toy.corners)
+    results = engine.Evaluator(toy, backend).evaluate_values(toy_values(1, 2, 4, 6, 8))
+    assert [len(outcome.figures) for outcome in backend.outcomes] == [2, 2, 1] * len(toy.corners)
     assert all(result is not None for result in results)
 
 

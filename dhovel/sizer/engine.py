@@ -247,11 +247,16 @@ def run_task(task, folder):
 # Backends
 
 class LocalBackend:
-    """A pool of worker threads, each owning a run folder and running one ngspice process at a time."""
+    """A pool of worker threads, each owning a run folder and running one ngspice process at a time.
 
-    def __init__(self, workers=None, folder="build/sizer"):
+    Each corner of a batch is cut into tasks_per_worker tasks for every worker, so that the pool stays
+    full and a slow point holds up a small task only.
+    """
+
+    def __init__(self, workers=None, folder="build/sizer", tasks_per_worker=2):
         self.workers = workers or os.cpu_count() or 1
         self.folder = Path(folder)
+        self.tasks_per_worker = tasks_per_worker
 
     def run(self, tasks):
         slots = list(range(self.workers))
@@ -282,11 +287,12 @@ def run_task_anywhere(task):
 class DaskBackend:
     """The same tasks on a dask.distributed cluster, given by its scheduler address or a Client."""
 
-    def __init__(self, client):
+    def __init__(self, client, tasks_per_worker=2):
         from dask.distributed import Client
 
         self.client = client if isinstance(client, Client) else Client(client)
         self.workers = max(1, sum(self.client.nthreads().values()))
+        self.tasks_per_worker = tasks_per_worker
 
     def run(self, tasks):
         futures = self.client.map(run_task_anywhere, tasks, pure=False)
@@ -312,8 +318,7 @@ class Evaluator:
     def evaluate_values(self, values):
         """Figures of points given by parameter values, worst over corners, None where any corner has none."""
         corners = self.problem.corners
-        # Every corner in as many tasks as there are workers, so that the waves of tasks fill the pool
-        chunks = self.backend.workers
+        chunks = self.backend.tasks_per_worker * self.backend.workers
         indices = list(range(len(values)))
         shares = [tasks(self.problem, corner, values, indices, chunks) for corner in corners]
         outcomes = iter(self.backend.run([task for share in shares for task in share]))
