@@ -3,7 +3,7 @@ Sizer
 
 The sizer chooses the device dimensions of a circuit so that its simulated figures meet a specification. It follows the hybrid method of the paper Acceleration for Efficient Automated Generation of Operational Amplifiers (sections 2 and 3.1). A group of units starts from points drawn from a seed. Each unit descends on its own by the deterministic parameter update of the paper's Algorithm 1, and a unit that stops improving is replaced by a new unit made by differential-evolution mutation and crossover from the others (Algorithm 2). Every figure comes from ngspice with the kit's own models, run in batch by a pool of workers.
 
-A point is a vector of parameters in normalized logarithmic units, each in [0, 1] between the parameter's minimum and maximum. The distance of a point to the specification is the sum of the normalized shortfalls of its figures, a shortfall being how far a figure misses its bound divided by the bound. The distance is zero exactly when every figure meets its bound, and the sizer stops as soon as any unit reaches zero.
+A point is a vector of parameters in normalized logarithmic units, each in [0, 1] between the parameter's minimum and maximum. The distance of a point to the specification is the sum of the normalized shortfalls of its figures, a shortfall being how far a figure misses its bound divided by the bound. The distance is zero exactly when every figure meets its bound, and the sizer stops as soon as any point it simulates reaches zero, whether a unit's own point or one of its finite-difference points.
 
 Writing a problem
 -----------------
@@ -57,7 +57,7 @@ A problem is a TOML file, sizing/NAME.toml, beside a template deck. sizing/mille
      - yes
      - one table for each figure, with name, sense and bound, and optionally unit and about
 
-A parameter's type is one of current, voltage, width, length, resistor and capacitor, and bias = true marks a bias-type parameter (the bias current and the sizes of the bias circuit). The types decide how the update groups the parameters, and the bias flag decides how it weights them. Widths and lengths are in um, as the kit's thick-oxide models read them. Because every Dhovel cell uses only the two thick-oxide transistors and the MIM capacitor, a resistor is the length in um of a triode transistor and a capacitor is the side in um of a square cap_mim_m3_1. The ranges must lie inside the kit's model bins.
+A parameter's type is one of current, voltage, width, length, resistor and capacitor, and bias = true marks a bias-type parameter (the bias current and the sizes of the bias circuit). The type and the bias flag together decide how the update groups the parameters, and the bias flag alone decides how it weights them. Widths and lengths are in um, as the kit's thick-oxide models read them. Because every Dhovel cell uses only the two thick-oxide transistors and the MIM capacitor, a resistor is the length in um of a triode transistor and a capacitor is the side in um of a square cap_mim_m3_1. The ranges must lie inside the kit's model bins.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +133,31 @@ Run the sizer from the root of the repository:
    * - --run-dir
      - build/sizer/NAME
      - folder of the workers' run folders
+   * - --a
+     - 0.5
+     - ratio to the bounds at or below which only bias-type parameters move
+   * - --b
+     - 3
+     - exponent of the bias-aware weights
+   * - --delta
+     - 0.01
+     - growth of the distance that still allows a gradient step
+   * - --gamma
+     - 0.5
+     - step-back fraction
+   * - --step
+     - 0.02
+     - finite-difference step in normalized units
+   * - --alpha
+     - 1.0
+     - scaling of the linearized error in equation (2)
+   * - --max-step
+     - 0.3
+     - largest correction of one part in normalized units
 
-A run with the same seed, problem and options repeats exactly. The sizer exits with status 2 when the problem is refused and 1 when a worker crashes or prints output that cannot be trusted. A run that ends without meeting the specification exits 0 and reports its best point.
+The last seven options are the settings of the update, described with their limits under Reading of the update equations. The defaults of a and b are the paper's (section 4.1). The paper gives no values for the other five, so their defaults are the project's.
+
+A run with the same seed, problem and options repeats exactly. The sizer exits with status 2 when the problem or an option is refused, in which case nothing is simulated and the message names the option or the problem's key. It exits with 1 when a worker crashes or prints output that cannot be trusted, and with 3 when no point of the whole run had figures, giving the last reason a point was voided. A run that ends without meeting the specification exits 0 and reports its best point.
 
 CI runs a short form at tt with 4 units and 5 iterations (`make sizer-short`).
 
@@ -154,11 +177,11 @@ The sizer prints one line before it starts and one line after every iteration:
    * - Field
      - Meaning
    * - best
-     - the group's best distance so far, followed by that point's figures, each the worst over the corners
+     - the group's best distance so far over every simulated point, followed by that point's figures, each the worst over the corners
    * - finished
      - units whose best point meets the specification
    * - stopped
-     - units that went theta (5) iterations without improving, counted before they are replaced
+     - units that went theta (5) iterations without improving or failed before their first gradient step, counted before they are replaced
    * - continuing
      - units still descending
    * - simulations
@@ -175,7 +198,7 @@ Each corner runs in its own ngspice processes, because the kit's process corners
 
 A batch of points is split among the workers, and each worker owns a run folder (build/sizer/NAME/workerK) with a .spiceinit that holds ngspice to one thread. One ngspice process loads the models once and then runs every point of its share from its control section. For each point the control section prints a start line with the point's index, destroys every plot, sets each parameter with alterparam and its full value, resets the circuit, runs the template's block, and prints each figure under a name that carries the index (dhv12_gain_db for point 12), then an end line. The engine reads the output in order and rejects it as stale when a point starts out of turn, when a figure appears under another point's index or twice, or when a figure is printed outside its point. An ngspice error or a failed measurement inside a point's lines voids that point. After an error that loses the circuit (a size outside the model bins, for example), the points that follow are run again in a new process.
 
-A point without a fresh result at any corner scores an infinite distance, which is the worst shortfall. It never becomes a unit's best point, and a finite-difference point without a result leaves its parameter out of that step's gradient.
+A point without a fresh result at any corner scores an infinite distance, which is the worst shortfall. It never becomes a unit's best point or the group's, and a finite-difference point without a result leaves its parameter out of that step's gradient.
 
 The pool is one of two backends with the same interface. The local backend runs a thread per worker on this machine. The Dask backend sends the same tasks to a dask.distributed cluster, each task running in a temporary folder on its worker, and gives the same figures as the local pool for the same points. To use it, start a scheduler and workers with one thread each (``dask scheduler`` and ``dask worker ADDRESS --nthreads 1``) on machines that have ngspice and the kit at the same PDK_ROOT, and pass the scheduler's address with --scheduler.
 
@@ -213,34 +236,46 @@ Batching is 3.0 times faster than one process per point, well short of the aim o
 Reading of the update equations
 -------------------------------
 
-The paper (Acceleration for Efficient Automated Generation of Operational Amplifiers, sections 2 and 3.1) writes its update for a performance :math:`f` and its specification :math:`f_{spec}`. The sizer reads :math:`f(p) - f_{spec}` as the distance :math:`D(p)`, the sum of the normalized shortfalls of every figure at the point :math:`p`. Every coordinate of :math:`p` lies in [0, 1] on the parameter's logarithmic scale, and the specification is met exactly when :math:`D = 0`. The equations below are therefore written for one scalar that the update drives to zero. The settings they use are listed here with their defaults.
+The paper (Acceleration for Efficient Automated Generation of Operational Amplifiers, sections 2 and 3.1) writes its update for a performance :math:`f` and its specification :math:`f_{spec}`. The sizer reads :math:`f(p) - f_{spec}` as the distance :math:`D(p)`, the sum of the normalized shortfalls of every figure at the point :math:`p`. Every coordinate of :math:`p` lies in [0, 1] on the parameter's logarithmic scale, and the specification is met exactly when :math:`D = 0`. The equations below are therefore written for one scalar that the update drives to zero. The settings they use are listed here with their defaults and the values they accept. Each is set by the command-line option of the same name (--max-step for max_step), and a value outside its range is refused before anything is simulated.
 
 .. list-table::
    :header-rows: 1
 
    * - Setting
      - Default
+     - Accepted
      - Meaning
    * - step, :math:`h`
      - 0.02
+     - (0, 0.5]
      - finite-difference step in normalized units
    * - alpha, :math:`\alpha`
      - 1.0
+     - positive and finite
      - scaling of the linearized error in equation (2)
    * - max_step
      - 0.3
-     - largest correction of one type in normalized units
-   * - a, b
-     - 0.5, 3
-     - threshold and exponent of the bias-aware weights
+     - positive
+     - largest correction of one part in normalized units
+   * - a
+     - 0.5
+     - [0, 1)
+     - threshold of the bias-aware weights
+   * - b
+     - 3
+     - 1, 2, 3 and so on
+     - exponent of the bias-aware weights
    * - gamma, :math:`\gamma`
      - 0.5
+     - (0, 1]
      - step-back fraction
    * - delta, :math:`\delta`
      - 0.01
+     - 0 or more
      - growth of the distance that still allows a gradient step
    * - method
      - type
+     - type, unified, individual
      - type (equations 8 and 9), unified (5 and 6) or individual (7 and 4)
 
 Gradient
@@ -289,6 +324,32 @@ With :math:`u = \alpha D^2` and :math:`\epsilon = D(1 - A)`, its slope is
 
 which falls monotonically from above 2 at :math:`A = 0` to 0 at :math:`A = 1`. The correction is taken at the knee, where :math:`dB/dA = 1`. The sizer finds the knee by bisection on :math:`\log \lambda`, with :math:`x(\lambda)` from the inner bisection, and works in logarithms throughout so that a distance of 1000 does not overflow. The knee fraction :math:`A^*` depends on :math:`u` alone, so the correction is :math:`x = A^*(u)\, D/G`. Near the specification :math:`A^*` tends to 1/2, so each step removes half of the linearized distance. For a large distance :math:`A^*` is close to :math:`\ln(2u)/(2u)`, and the steps become short. The correction is then limited to max_step (0.3). This limit is not in the paper and was added by the project, because a small gradient norm otherwise gives a correction larger than the whole range.
 
+Taking the knee at :math:`dB/dA = 1` is the project's reading. The paper (section 2.1), after its reference for the generalized boundary curve, takes the point of the curve with the smallest curvature radius. In the normalized axes of the paper's Figure 1, that criterion gives a different :math:`A^*`, as the table shows for :math:`\alpha = 1`. Every value in the table was computed by ``python doc/knee_criteria.py``, the first column with the sizer's own knee and the second from central differences of :math:`B(A)` on a grid of a million points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - :math:`D`
+     - :math:`A^*` at :math:`dB/dA = 1`
+     - :math:`A^*` at the smallest radius
+   * - 0.25
+     - 0.4923
+     - 1.0000
+   * - 0.5
+     - 0.4704
+     - 1.0000
+   * - 1
+     - 0.4003
+     - 0.6617
+   * - 2
+     - 0.2582
+     - 0.2943
+   * - 4
+     - 0.1108
+     - 0.1216
+
+The two criteria draw closer as the distance grows, and they part near the specification. The curvature has its largest value at :math:`A = 1`, the top of the curve, for as long as :math:`(e^u - 1)^2 < 2u`, which is :math:`u < 0.83` or :math:`D < 0.91` at :math:`\alpha = 1`. There the smallest radius would take the whole linearized step, whereas the knee at :math:`dB/dA = 1` takes about half of it.
+
 The paper offers three ways to apply the correction, and the sizer implements all three.
 
 .. list-table::
@@ -300,29 +361,31 @@ The paper offers three ways to apply the correction, and the sizer implements al
      - Move of parameter :math:`j`
    * - unified
      - (5), (6)
-     - :math:`D - \lVert g\rVert x`, one :math:`x` for every kept parameter
-     - :math:`w_j x \,(-g_j/\lVert g\rVert)`
+     - :math:`D - \lVert g_P\rVert x_P`, one :math:`x_P` for the bias parameters and one for the others
+     - :math:`w_j x_P \,(-g_j/\lVert g_P\rVert)`
    * - individual
      - (7), (4)
      - :math:`D - |g_j| x_j`, one :math:`x_j` per parameter
      - :math:`w_j x_j \,(-\operatorname{sign} g_j)`
    * - type (default)
      - (8), (9)
-     - :math:`D - \lVert g_k\rVert x_k`, one :math:`x_k` per type
-     - :math:`w_j x_k \,(-g_j/\lVert g_k\rVert)`
+     - :math:`D - \lVert g_P\rVert x_P`, one :math:`x_P` per part of each type
+     - :math:`w_j x_P \,(-g_j/\lVert g_P\rVert)`
 
-The types are those of the problem file (current, voltage, width, length, resistor, capacitor). Note that in equations (6) and (9) the paper adds one scalar to every parameter. The sizer instead moves each parameter along its own descent direction, so that a parameter whose gradient is positive is not pushed the wrong way. A type, or the whole point in the unified method, whose kept gradient norm is zero does not move.
+The types are those of the problem file (current, voltage, width, length, resistor, capacitor). Each type is split into two parts, its bias-type parameters and its others, and :math:`P` in the table is the part that holds parameter :math:`j`. Each part has its own correction, from the norm of its own kept gradients and its own knee, so that :math:`w_k^B` and :math:`w_k^O` of equation (10) each scale a correction computed over the parameters they apply to. The unified method splits the whole point in the same way. The paper forms one norm per type, and the split is the project's reading. Without it, a bias parameter that shares its type with other parameters takes a correction scaled down by their gradients even when their weight is 0, so it barely moves while a bias parameter alone in its type moves fully. The individual method already has one correction per parameter, so the split leaves its corrections unchanged.
+
+Note that in equations (6) and (9) the paper adds one scalar to every parameter. The sizer instead moves each parameter along its own descent direction, so that a parameter whose gradient is positive is not pushed the wrong way. A part whose kept gradient norm is zero does not move.
 
 Gradient pruning
 ~~~~~~~~~~~~~~~~
 
-Before the correction, the gradients are split by type (section 2.3 of the paper). Within a type, parameter :math:`j` is dropped when
+Before the correction, the gradients are split by type (section 2.3 of the paper) and, as for the correction, each type into its bias part and its other part. Within a part, parameter :math:`j` is dropped when
 
 .. math::
 
    |g_j| > 10 \cdot \operatorname{mean}_{i \ne j} |g_i|
 
-over the other parameters of the type that have a gradient. Every parameter is tested against the same unpruned gradient. A type with a single parameter keeps it. The rule is applied literally when the others' mean is zero, so a parameter with any gradient is then dropped, and the type moves only its zero-gradient parameters, which is to say not at all. A dropped parameter does not move. Pruning can be turned off, and it applies within types in every method.
+over the other parameters of the part that have a gradient. Pruning guards the norm that a part's correction is computed from, so it looks only at that part, and a bias width is never dropped for being large beside the other widths. Every parameter is tested against the same unpruned gradient. A part with a single parameter keeps it. The rule is applied literally when the others' mean is zero, so a parameter with any gradient is then dropped, and the part moves only its zero-gradient parameters, which is to say not at all. A dropped parameter does not move. Pruning can be turned off, and it applies within parts in every method, the individual method included.
 
 Bias-aware weights
 ~~~~~~~~~~~~~~~~~~
@@ -334,7 +397,7 @@ Equation (10) sets the weights from :math:`r`, the worst ratio of a figure to it
    w_B = 1,\ w_O = 0 \quad \text{if } r \le a; \qquad
    w_B = 1 - r^b,\ w_O = r^b \quad \text{otherwise}
 
-Here :math:`w_B` applies to bias-type parameters (bias = true in the problem file) and :math:`w_O` to every other parameter. A point without a result has :math:`r = -\infty`. Equation (11) scales each move by its weight, :math:`p_{new} = p + w \cdot \Delta p`, and the new point is clipped to [0, 1]. Note that at or below :math:`r = a` a figure that only non-bias parameters affect cannot change.
+Here :math:`w_B` applies to bias-type parameters (bias = true in the problem file) and :math:`w_O` to every other parameter. A point without a result has :math:`r = -\infty`. Equation (11) scales each move by its weight, :math:`p_{new} = p + w \cdot \Delta p`, and the new point is clipped to [0, 1]. A part whose weight is 0 does not move and its gradients enter no norm, so at or below :math:`r = a` each bias part moves by its own full correction. Note that at or below :math:`r = a` a figure that only non-bias parameters affect cannot change.
 
 Step back
 ~~~~~~~~~
@@ -345,12 +408,21 @@ Line 1 of Algorithm 1 takes a gradient step when :math:`d_t - d_{t-1} < \delta`,
 
    p_{t+1} = (1 - \gamma)\, p_t + \gamma\, p_{lock}
 
-A point without a result counts as grown. A unit that has no locked point yet stays where it is.
+A point without a result counts as grown. A unit whose own point has no result before it has a locked point has nowhere to step back to, so it is stopped at once and replaced (see Group and refill) rather than simulated again at the same point.
+
+Group and refill
+~~~~~~~~~~~~~~~~
+
+Each iteration of Algorithm 2 simulates the own point of every unit that continues and sets its state by equation (14). A unit finishes when its best point meets the specification and stops when theta iterations pass without a strict improvement of its best distance, or at once when its point has no result and it has no locked point yet.
+
+The group's best point is the point with the smallest distance among every point with figures that the sizer has simulated, the units' own points and their finite-difference points alike. On a tie the point simulated first is kept. Taking the finite-difference points in is the project's addition to Algorithm 2, whose line 6 looks at the units' scores only, because a finite-difference point that meets the specification would otherwise be thrown away. The run ends as soon as the best point meets the specification, after the units' own points or after the finite-difference batch, and the iteration's progress line is printed first.
+
+Each stopped unit is then replaced by a new unit whose starting point comes from equations (15) and (16). The sizer reads :math:`x_i`, the sizes of the stopped unit, as the stopped unit's current point (not its best point), and :math:`x_{best}` as the group's best point. The partners :math:`x_{r1}` and :math:`x_{r2}` are two distinct other units that continue, or any two other units when fewer than two continue. A group of fewer than three units, or one without a best point yet, draws the new point at random from the seed. With --no-refill a stopped unit stays stopped, and the run ends when no unit continues.
 
 Worked example
 ~~~~~~~~~~~~~~
 
-The point has four parameters of two types. Its figures are a gain of 800 against a lower bound of 1000 and a power of 1.6 against an upper bound of 1.0, so :math:`D = 0.2 + 0.6 = 0.8` and :math:`r = \min(0.8, 1/1.6) = 0.625`.
+The point has five parameters of two types. Its figures are a gain of 800 against a lower bound of 1000 and a power of 1.6 against an upper bound of 1.0, so :math:`D = 0.2 + 0.6 = 0.8` and :math:`r = \min(0.8, 1/1.6) = 0.625`.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +437,11 @@ The point has four parameters of two types. Its figures are a gain of 800 agains
      - yes
      - 0.4000
      - -1.6
+   * - wb
+     - width
+     - yes
+     - 0.6000
+     - -1.2
    * - w1
      - width
      - no
@@ -381,27 +458,32 @@ The point has four parameters of two types. Its figures are a gain of 800 agains
      - 0.7000
      - 8.0
 
-Pruning keeps ibias, the only current. Among the widths, w3 is dropped because 8.0 exceeds 10 times the mean of 0.4 and 0.3 (3.5), while w1 (0.4 against 41.5) and w2 (0.3 against 42.0) are kept. Because :math:`r = 0.625 > a`, the weights are :math:`w_B = 1 - 0.625^3 = 0.7559` for ibias and :math:`w_O = 0.625^3 = 0.2441` for the widths.
+The parameters fall into three parts, the bias current (ibias), the bias width (wb) and the other widths (w1, w2 and w3). Pruning keeps ibias and wb, each alone in its part. Among the other widths, w3 is dropped because 8.0 exceeds 10 times the mean of 0.4 and 0.3 (3.5), while w1 (0.4 against 41.5) and w2 (0.3 against 42.0) are kept. Because :math:`r = 0.625 > a`, the weights are :math:`w_B = 1 - 0.625^3 = 0.7559` for ibias and wb and :math:`w_O = 0.625^3 = 0.2441` for the other widths.
 
-Both types see :math:`u = \alpha D^2 = 0.64`, and the knee solves :math:`1.28(1 - A)\, e^{0.64(1 - A)^2} = e^{0.64} - 1 = 0.8965`, so :math:`A^* = 0.4308`.
+Every part sees :math:`u = \alpha D^2 = 0.64`, and the knee solves :math:`1.28(1 - A)\, e^{0.64(1 - A)^2} = e^{0.64} - 1 = 0.8965`, so :math:`A^* = 0.4308`.
 
 .. list-table::
    :header-rows: 1
 
-   * - Type
-     - :math:`G_k`
+   * - Part
+     - :math:`G_P`
      - :math:`x_f`
      - Knee :math:`x`
-     - :math:`x_k`
-   * - current
+     - :math:`x_P`
+   * - current, bias
      - 1.6
      - 0.5000
      - 0.2154
      - 0.2154
-   * - width
+   * - width, bias
+     - 1.2
+     - 0.6667
+     - 0.2872
+     - 0.2872
+   * - width, other
      - 0.5
      - 1.6000
      - 0.6893
      - 0.3000 (max_step)
 
-The moves are :math:`0.7559 \times 0.2154 \times 1 = +0.1628` for ibias, :math:`0.2441 \times 0.3 \times (-0.8) = -0.0586` for w1, :math:`0.2441 \times 0.3 \times 0.6 = +0.0439` for w2, and none for w3. The point moves from (0.4000, 0.5000, 0.3000, 0.7000) to (0.5628, 0.4414, 0.3439, 0.7000).
+The moves are :math:`0.7559 \times 0.2154 \times 1 = +0.1628` for ibias, :math:`0.7559 \times 0.2872 \times 1 = +0.2171` for wb, :math:`0.2441 \times 0.3 \times (-0.8) = -0.0586` for w1, :math:`0.2441 \times 0.3 \times 0.6 = +0.0439` for w2, and none for w3. The point moves from (0.4000, 0.6000, 0.5000, 0.3000, 0.7000) to (0.5628, 0.8171, 0.4414, 0.3439, 0.7000). Had :math:`r` been 0.5 or less, w1, w2 and w3 would have weight 0 and enter no norm, and ibias and wb would each move by the whole correction of its own part.

@@ -118,6 +118,88 @@ def test_group_deter_ends_when_no_unit_continues():
     assert evaluator.batches == [3, 6] * 5 + [3]
 
 
+# Finite-difference points as the group's best
+
+def probe_spec(point):
+    """Meets the gain bound only at the probe of ibias from the start point (0.5, 0.5)."""
+    return {"gain": 1.0 if abs(point[0] - 0.52) < 1e-9 and point[1] == 0.5 else 0.5}
+
+
+def test_probe_that_meets_the_spec_ends_the_run():
+    lines = []
+    evaluator = Fake(probe_spec)
+    result = run(flat(), evaluator, Settings(group=1), starts=[[0.5, 0.5]], log=lines.append)
+    print("\n".join(lines))
+    assert result.reached
+    assert result.point.tolist() == pytest.approx([0.52, 0.5])
+    assert result.figures == {"gain": 1.0}
+    assert result.iterations == 1 and len(lines) == 1
+    assert lines[0].startswith("iteration 1: best 0 (gain=1)")
+    assert evaluator.batches == [1, 2]
+
+
+def test_probe_short_of_the_spec_is_best_and_the_run_goes_on():
+    evaluator = Fake(lambda point: {"gain": 0.9 if abs(point[0] - 0.52) < 1e-9 and point[1] == 0.5 else 0.5})
+    result = run(flat(), evaluator, Settings(group=1, iterations=3), starts=[[0.5, 0.5]], log=quiet)
+    assert not result.reached
+    assert result.iterations == 3
+    assert result.history[0].distance == pytest.approx(0.1)
+    assert result.point.tolist() == pytest.approx([0.52, 0.5])
+
+
+def test_probe_worse_than_the_unit_is_not_best():
+    evaluator = Fake(lambda point: {"gain": 0.5 - point[0] - point[1] + 1.0})
+    result = run(flat(), evaluator, Settings(group=1, iterations=1), starts=[[0.5, 0.5]], log=quiet)
+    assert result.point.tolist() == [0.5, 0.5]
+    assert result.distance == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("slopes, best", [((10.0, 5.0), [0.52, 0.5]), ((5.0, 10.0), [0.5, 0.52]),
+                                          ((30.0, 30.0), [0.52, 0.5])])
+def test_better_probe_picked_in_either_order(slopes, best):
+    def function(point):
+        return {"gain": 0.5 + slopes[0] * (point[0] - 0.5) + slopes[1] * (point[1] - 0.5)}
+
+    result = run(flat(), Fake(function), Settings(group=1, iterations=1), starts=[[0.5, 0.5]], log=quiet)
+    print(f"  slopes {slopes}: best {np.round(result.point, 4).tolist()}, distance {result.distance:.4g}")
+    assert result.point.tolist() == pytest.approx(best)
+    assert result.distance == pytest.approx(max(0.0, 0.5 - 0.02 * max(slopes)))
+
+
+# Units without a result
+
+def test_failed_start_is_replaced_at_once():
+    evaluator = Fake(lambda point: None if point[1] > 0.9 else {"gain": 0.5})
+    starts = [[0.5, 0.95], [0.5, 0.5], [0.5, 0.2]]
+    result = run(flat(), evaluator, Settings(group=3, iterations=2), starts=starts, log=print)
+    assert [record.stopped for record in result.history] == [1, 0]
+    assert result.history[1].continuing == 3
+    assert evaluator.batches == [3, 4, 3, 6]
+
+
+def test_failed_step_of_a_locked_unit_steps_back():
+    def function(point):
+        return None if point[1] > 0.9 else {"gain": 0.2 + 0.5 * point[1]}
+
+    evaluator = Fake(function)
+    result = run(flat(), evaluator, Settings(group=1, iterations=3), starts=[[0.5, 0.85]], log=print)
+    assert [record.stopped for record in result.history] == [0, 0, 0]
+    assert [record.continuing for record in result.history] == [1, 1, 1]
+
+    # the second point fails, the third lies halfway back to the first and is simulated
+    assert evaluator.batches == [1, 2, 1, 1, 2]
+    assert result.point[1] > 0.85
+
+
+def test_no_point_with_figures_gives_no_best():
+    evaluator = Fake(lambda point: None)
+    result = run(flat(), evaluator, Settings(group=3, iterations=2), seed=1, log=print)
+    assert result.point is None and result.figures is None
+    assert result.distance == float("inf") and not result.reached
+    assert [record.stopped for record in result.history] == [3, 3]
+    assert evaluator.batches == [3, 3]
+
+
 # DE partners (R9)
 
 def test_partners_group_of_three_two_stopped():

@@ -9,7 +9,7 @@ import pytest
 from dhovel.sizer.problem import Figure, Parameter, Problem
 from sizer_fakes import Fake
 from dhovel.sizer.update import (
-    Settings, Unit, decide, descent, gradient, gradient_step, knee, observe, probes, prune, score,
+    Settings, Unit, decide, descent, gradient, gradient_step, knee, observe, parts, probes, prune, score,
     step_back, update, weights,
 )
 
@@ -24,6 +24,7 @@ def make(parameters, figures):
 def example():
     parameters = [
         Parameter("ibias", "current", 1e-6, 1e-4, True),
+        Parameter("wb", "width", 1.0, 100.0, True),
         Parameter("w1", "width", 1.0, 100.0, False),
         Parameter("w2", "width", 1.0, 100.0, False),
         Parameter("w3", "width", 1.0, 100.0, False),
@@ -57,49 +58,135 @@ def direct_knee(distance, norm, alpha=1.0):
 def test_worked_example():
     problem = example()
     figures = {"gain": 800.0, "power": 1.6}
-    values = np.array([-1.6, 0.4, -0.3, 8.0])
-    types = [parameter.type for parameter in problem.parameters]
+    values = np.array([-1.6, -1.2, 0.4, -0.3, 8.0])
+    keys = [(parameter.type, parameter.bias) for parameter in problem.parameters]
     distance = problem.distance(figures)
     print(f"  D = {distance:.4f}, r = {problem.ratio(figures):.4f}")
     assert round(distance, 4) == 0.8
     assert round(problem.ratio(figures), 4) == 0.625
 
-    kept = prune(values, types)
-    assert kept.tolist() == [True, True, True, False]
+    assert parts(problem.parameters, "type") == [[0], [1], [2, 3, 4]]
+    kept = prune(values, keys)
+    assert kept.tolist() == [True, True, True, True, False]
 
     weight = weights(problem, figures, problem.parameters, 0.5, 3)
-    assert np.round(weight, 4).tolist() == [0.7559, 0.2441, 0.2441, 0.2441]
+    assert np.round(weight, 4).tolist() == [0.7559, 0.7559, 0.2441, 0.2441, 0.2441]
 
     assert round(math.expm1(0.64), 4) == 0.8965
-    current, width = knee(distance, 1.6), knee(distance, 0.5)
-    print(f"  x_current = {current:.4f}, x_width = {width:.4f}")
+    current, bias_width, width = knee(distance, 1.6), knee(distance, 1.2), knee(distance, 0.5)
+    print(f"  x_current = {current:.4f}, x_bias_width = {bias_width:.4f}, x_width = {width:.4f}")
     assert round(current / (distance / 1.6), 4) == 0.4308
     assert round(current, 4) == 0.2154
+    assert round(distance / 1.2, 4) == 0.6667
+    assert round(bias_width, 4) == 0.2872
     assert round(width, 4) == 0.6893
 
-    start = np.array([0.40, 0.50, 0.30, 0.70])
+    start = np.array([0.40, 0.60, 0.50, 0.30, 0.70])
     point = gradient_step(start, distance, figures, values, problem, Settings())
     print("  new point", np.round(point, 4).tolist())
-    assert np.round(point - start, 4).tolist() == [0.1628, -0.0586, 0.0439, 0.0]
-    assert np.round(point, 4).tolist() == [0.5628, 0.4414, 0.3439, 0.7]
+    assert np.round(point - start, 4).tolist() == [0.1628, 0.2171, -0.0586, 0.0439, 0.0]
+    assert np.round(point, 4).tolist() == [0.5628, 0.8171, 0.4414, 0.3439, 0.7]
 
 
 def test_unified_and_individual_on_example():
     problem = example()
     figures = {"gain": 800.0, "power": 1.6}
-    values = np.array([-1.6, 0.4, -0.3, 8.0])
-    types = [parameter.type for parameter in problem.parameters]
-    kept = prune(values, types)
+    values = np.array([-1.6, -1.2, 0.4, -0.3, 8.0])
+    kept = prune(values, [(parameter.type, parameter.bias) for parameter in problem.parameters])
 
-    unified = descent(values, kept, types, 0.8, Settings(method="unified"))
-    norm = math.sqrt(1.6 ** 2 + 0.4 ** 2 + 0.3 ** 2)
-    size = min(knee(0.8, norm), 0.3)
-    assert np.allclose(unified, [1.6 * size / norm, -0.4 * size / norm, 0.3 * size / norm, 0.0])
+    # unified: one correction for the bias parameters and one for the others
+    assert parts(problem.parameters, "unified") == [[0, 1], [2, 3, 4]]
+    unified = descent(values, kept, parts(problem.parameters, "unified"), 0.8, Settings(method="unified"))
+    bias_norm, other_norm = 2.0, 0.5
+    bias_size, other_size = min(knee(0.8, bias_norm), 0.3), min(knee(0.8, other_norm), 0.3)
+    assert bias_size == pytest.approx(KNEE_064 * 0.4)
+    assert np.allclose(unified, [1.6 * bias_size / bias_norm, 1.2 * bias_size / bias_norm,
+                                 -0.4 * other_size / other_norm, 0.3 * other_size / other_norm, 0.0])
 
-    individual = descent(values, kept, types, 0.8, Settings(method="individual"))
-    expected = [min(knee(0.8, 1.6), 0.3), -min(knee(0.8, 0.4), 0.3), min(knee(0.8, 0.3), 0.3), 0.0]
+    assert parts(problem.parameters, "individual") == [[0], [1], [2], [3], [4]]
+    individual = descent(values, kept, parts(problem.parameters, "individual"), 0.8, Settings(method="individual"))
+    expected = [min(knee(0.8, 1.6), 0.3), min(knee(0.8, 1.2), 0.3), -min(knee(0.8, 0.4), 0.3),
+                min(knee(0.8, 0.3), 0.3), 0.0]
     assert np.allclose(individual, expected)
-    assert gradient_step(np.full(4, 0.5), 0.8, figures, values, problem, Settings(method="individual")).shape == (4,)
+    point = gradient_step(np.full(5, 0.5), 0.8, figures, values, problem, Settings(method="individual"))
+    weight = weights(problem, figures, problem.parameters, 0.5, 3)
+    assert point.tolist() == pytest.approx((0.5 + weight * np.array(expected)).tolist())
+
+
+# Bias and other parts of a type
+
+def shared_width():
+    parameters = [
+        Parameter("ibias", "current", 1e-6, 1e-4, True),
+        Parameter("wb", "width", 1.0, 100.0, True),
+        Parameter("w1", "width", 1.0, 100.0, False),
+        Parameter("w2", "width", 1.0, 100.0, False),
+    ]
+    return make(parameters, [Figure("gain", "min", 1.0)])
+
+
+@pytest.mark.parametrize("method", ["type", "unified", "individual"])
+def test_part_of_weight_zero_enters_no_norm(method):
+    problem = shared_width()
+    figures = {"gain": 0.5}
+    assert problem.ratio(figures) == 0.5
+    start = np.full(4, 0.5)
+    moves = []
+    for others in ([0.1, -0.2], [40.0, -60.0]):
+        values = np.array([-0.9, -0.6] + others)
+        point = gradient_step(start, 0.5, figures, values, problem, Settings(method=method))
+        moves.append(point - start)
+        print(f"  {method}, other gradients {others}: move {np.round(point - start, 4).tolist()}")
+    assert moves[0].tolist() == moves[1].tolist()
+    assert moves[0][2:].tolist() == [0.0, 0.0]
+
+    # the bias parameters move by a correction over their own gradients only
+    if method == "unified":
+        norm = math.hypot(0.9, 0.6)
+        size = min(knee(0.5, norm), 0.3)
+        expected = [size * 0.9 / norm, size * 0.6 / norm]
+    else:
+        expected = [min(knee(0.5, 0.9), 0.3), min(knee(0.5, 0.6), 0.3)]
+    assert moves[0][:2].tolist() == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("method", ["type", "unified"])
+def test_both_parts_move_just_above_a(method):
+    problem = shared_width()
+    figures = {"gain": 0.5001}
+    distance = problem.distance(figures)
+    values = np.array([-0.9, -0.6, 0.1, -0.2])
+    start = np.full(4, 0.5)
+    point = gradient_step(start, distance, figures, values, problem, Settings(method=method))
+    bias, other = 1 - 0.5001 ** 3, 0.5001 ** 3
+
+    if method == "type":
+        bias_moves = [bias * min(knee(distance, 0.9), 0.3), bias * min(knee(distance, 0.6), 0.3)]
+    else:
+        norm = math.hypot(0.9, 0.6)
+        size = min(knee(distance, norm), 0.3)
+        bias_moves = [bias * size * 0.9 / norm, bias * size * 0.6 / norm]
+    norm = math.hypot(0.1, 0.2)
+    size = min(knee(distance, norm), 0.3)
+    other_moves = [-other * size * 0.1 / norm, other * size * 0.2 / norm]
+    print(f"  {method}: move {np.round(point - start, 4).tolist()}")
+    assert (point - start).tolist() == pytest.approx(bias_moves + other_moves)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_prune_within_the_bias_part_of_a_type(order):
+    parameters = [Parameter("wb", "width", 1.0, 100.0, True), Parameter("w1", "width", 1.0, 100.0, False),
+                  Parameter("w2", "width", 1.0, 100.0, False)]
+    gradients = [-20.0, 0.4, 0.5]
+    problem = make([parameters[j] for j in order], [Figure("gain", "min", 1.0)])
+    values = np.array([gradients[j] for j in order])
+    keys = [(parameter.type, parameter.bias) for parameter in problem.parameters]
+
+    # by type alone wb would be dropped, as 20 exceeds 10 times the mean of 0.4 and 0.5
+    assert not prune(values, [parameter.type for parameter in problem.parameters])[order.index(0)]
+    assert prune(values, keys).tolist() == [True, True, True]
+    point = gradient_step(np.full(3, 0.5), 0.5, {"gain": 0.5}, values, problem, Settings())
+    assert point[order.index(0)] == pytest.approx(0.5 + min(knee(0.5, 20.0), 0.3))
 
 
 # Knee of the boundary curve
@@ -250,6 +337,18 @@ def test_update_step_and_back_on_a_unit():
     assert evaluator.batches == [2]
 
 
+def test_update_reports_every_probe():
+    problem, evaluator = linear_problem()
+    unit = Unit(np.array([0.2, 0.99]))
+    observe(unit, evaluator.function(unit.point), problem, 5)
+    seen = []
+    update([unit], evaluator, problem, Settings(), probed=lambda *probe: seen.append(probe))
+    assert np.allclose([point for point, _, _ in seen], [[0.22, 0.99], [0.2, 0.97]])
+    for point, figures, distance in seen:
+        assert figures == evaluator.function(point)
+        assert distance == pytest.approx(problem.distance(figures))
+
+
 def test_single_step_equals_hand_value():
     problem, evaluator = linear_problem()
     point = np.array([0.0, 0.0])
@@ -298,8 +397,22 @@ def test_failed_point_scores_infinite():
     unit = Unit(np.array([0.3, 0.3]))
     observe(unit, None, problem, 5)
     assert unit.distance == math.inf and unit.tolerance == 1
+    assert unit.state == "stop"
     assert update([unit], Fake(lambda point: None), problem, Settings()) == ["hold"]
     assert unit.point.tolist() == [0.3, 0.3]
+
+
+def test_failed_point_stops_only_a_unit_without_locked_point():
+    problem = ratio_problem()
+    unit = Unit(np.array([0.3, 0.3]), locked=np.array([0.2, 0.2]), distance=0.7, best_distance=0.7)
+    observe(unit, None, problem, 5)
+    assert (unit.tolerance, unit.state) == (1, "continue")
+    assert update([unit], Fake(lambda point: None), problem, Settings()) == ["back"]
+    assert unit.point.tolist() == pytest.approx([0.25, 0.25])
+
+    unit = Unit(np.array([0.3, 0.3]))
+    observe(unit, {"gain": 0.3}, problem, 5)
+    assert unit.state == "continue"
 
 
 def test_failed_probe_left_out_of_gradient():
@@ -339,7 +452,8 @@ def test_garbled_results_fail():
 
 
 def test_garbled_settings_fail():
-    for bad in ({"method": "newton"}, {"theta": 0}, {"b": 1.5}, {"a": 1.0}, {"step": 0.0}):
+    for bad in ({"method": "newton"}, {"theta": 0}, {"b": 1.5}, {"a": 1.0}, {"step": 0.0}, {"alpha": 0.0},
+                {"alpha": math.inf}, {"alpha": math.nan}, {"max_step": 0.0}, {"delta": -1e-9}):
         with pytest.raises(ValueError, match="settings"):
             Settings(**bad)
 

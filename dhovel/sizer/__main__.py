@@ -9,6 +9,17 @@ from dhovel import kit
 from dhovel.sizer import engine, hybrid, problem, update
 
 
+UPDATE_OPTIONS = (
+    ("a", float, "ratio to the bounds below which only bias-type parameters move (eq. 10)"),
+    ("b", int, "exponent of the bias-aware weights (eq. 10)"),
+    ("delta", float, "growth of the distance that still allows a gradient step"),
+    ("gamma", float, "step-back fraction towards the locked point"),
+    ("step", float, "finite-difference step in normalized units"),
+    ("alpha", float, "scaling of the linearized error (eq. 2)"),
+    ("max-step", float, "largest correction of one set of parameters in normalized units"),
+)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m dhovel.sizer", description="Size a circuit by the hybrid method.")
     parser.add_argument("problem", help="problem file, sizing/NAME.toml")
@@ -23,10 +34,29 @@ def arguments(argv):
     parser.add_argument("--no-refill", action="store_true", help="leave stopped units stopped (GroupDeter)")
     parser.add_argument("--scheduler", help="address of a dask.distributed scheduler to run the simulations on")
     parser.add_argument("--run-dir", help="folder of the workers' run folders (default build/sizer/NAME)")
+    for option, kind, meaning in UPDATE_OPTIONS:
+        field = option.replace("-", "_")
+        parser.add_argument(f"--{option}", type=kind, default=getattr(update.Settings, field), help=meaning)
     options = parser.parse_args(argv)
     if options.starts < 1 or options.iterations < 1 or options.workers < 1:
         parser.error("--starts, --iterations and --workers must be at least 1")
+
+    # check each update setting alone, so that a refusal names its option
+    for option, _, _ in UPDATE_OPTIONS:
+        field = option.replace("-", "_")
+        try:
+            update.Settings(**{field: getattr(options, field)})
+        except ValueError as error:
+            parser.error(f"--{option}: {str(error).removeprefix('settings: ')}")
     return options
+
+
+def settings(options):
+    """Update settings of the parsed options."""
+    fields = [option.replace("-", "_") for option, _, _ in UPDATE_OPTIONS]
+    chosen = {field: getattr(options, field) for field in fields}
+    return update.Settings(group=options.starts, iterations=options.iterations, method=options.method,
+                           prune=not options.no_prune, refill=not options.no_refill, **chosen)
 
 
 def main(argv=None):
@@ -51,19 +81,23 @@ def main(argv=None):
         backend = engine.DaskBackend(options.scheduler)
     else:
         backend = engine.LocalBackend(options.workers, options.run_dir or Path("build/sizer") / sizing.name)
-    settings = update.Settings(group=options.starts, iterations=options.iterations, method=options.method,
-                               prune=not options.no_prune, refill=not options.no_refill)
     evaluator = engine.Evaluator(sizing, backend)
     print(f"sizer: {sizing.name}, {sizing.size} parameters, {len(sizing.figures)} figures, corners "
           f"{', '.join(corner.name for corner in sizing.corners)}, {options.starts} units, seed {options.seed}, "
           f"{backend.workers} workers", flush=True)
     try:
-        result = hybrid.run(sizing, evaluator, settings, seed=options.seed, log=lambda line: print(line, flush=True))
+        result = hybrid.run(sizing, evaluator, settings(options), seed=options.seed,
+                            log=lambda line: print(line, flush=True))
     except engine.EngineError as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1
     finally:
         backend.close()
+    if result.point is None:
+        reason = evaluator.reasons[-1] if evaluator.reasons else "none given"
+        print(f"sizer: no point had figures in {result.iterations} iterations and {evaluator.simulations} "
+              f"simulations (last reason: {reason})", file=sys.stderr)
+        return 3
     report(sizing, result, evaluator)
     return 0
 
@@ -75,7 +109,7 @@ def report(sizing, result, evaluator):
     for parameter in sizing.parameters:
         print(f"  {parameter.name} = {values[parameter.name]:.4g} {parameter.unit}".rstrip())
     for figure in sizing.figures:
-        value = result.figures[figure.name] if result.figures else float("nan")
+        value = result.figures[figure.name]
         bound = ">=" if figure.sense == "min" else "<="
         print(f"  {figure.name} = {value:.4g} (bound {bound} {figure.bound:g} {figure.unit})".rstrip())
 

@@ -101,14 +101,18 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
     history = []
     clock = time.monotonic()
 
+    def consider(point, figures, distance):
+        nonlocal best_point, best_figures, best_distance
+        if distance < best_distance:
+            best_point, best_figures, best_distance = point.copy(), figures, distance
+
     for iteration in range(1, settings.iterations + 1):
         # evaluate every unit that continues
         active = [unit for unit in units if unit.state == "continue"]
         results = _evaluate(evaluator, [unit.point for unit in active])
         for unit, figures in zip(active, results):
             observe(unit, figures, problem, settings.theta)
-            if unit.distance < best_distance:
-                best_point, best_figures, best_distance = unit.point.copy(), figures, unit.distance
+            consider(unit.point, figures, unit.distance)
         states = [unit.state for unit in units]
         done = best_distance == 0 or (not settings.refill and "continue" not in states)
 
@@ -120,9 +124,10 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
                     if state == "stop":
                         units[index] = Unit(refill(index, points, states, best_point, rng, settings))
 
-            # update the evaluated units that continue
+            # update the evaluated units that continue, any of whose probes can become the best point
             moving = [unit for unit in units if unit.state == "continue" and unit.distance is not None]
-            update(moving, evaluator, problem, settings)
+            update(moving, evaluator, problem, settings, probed=consider)
+            done = best_distance == 0
 
         record = Record(iteration, best_distance, best_figures, evaluator.simulations,
                         states.count("finish"), states.count("stop"), states.count("continue"))

@@ -40,8 +40,12 @@ class Settings:
             raise ValueError(f"settings: gamma = {self.gamma} must lie in (0, 1]")
         if not 0 < self.step <= 0.5:
             raise ValueError(f"settings: step = {self.step} must lie in (0, 0.5]")
-        if not (self.alpha > 0 and self.max_step > 0 and self.delta >= 0):
-            raise ValueError("settings: alpha and max_step must be positive and delta not negative")
+        if not 0 < self.alpha < math.inf:
+            raise ValueError(f"settings: alpha = {self.alpha} must be positive and finite")
+        if not self.max_step > 0:
+            raise ValueError(f"settings: max_step = {self.max_step} must be positive")
+        if not self.delta >= 0:
+            raise ValueError(f"settings: delta = {self.delta} must be at least 0")
         if not (0 <= self.mr <= 1 and 0 <= self.cr <= 1):
             raise ValueError("settings: mr and cr must lie in [0, 1]")
         for name in ("theta", "group", "iterations"):
@@ -92,9 +96,10 @@ def observe(unit, figures, problem, theta):
     else:
         unit.tolerance += 1
 
+    # stop a unit that fails before it has a locked point to step back to
     if unit.best_distance == 0:
         unit.state = "finish"
-    elif unit.tolerance >= theta:
+    elif unit.tolerance >= theta or (distance == math.inf and unit.locked is None):
         unit.state = "stop"
     else:
         unit.state = "continue"
@@ -142,19 +147,31 @@ def gradient(base, distances, signs, step):
     return values
 
 
-def groups(types):
-    """Parameter indices by type, in order of first appearance."""
+def groups(keys):
+    """Parameter indices by key, in order of first appearance."""
     indices = {}
-    for j, kind in enumerate(types):
-        indices.setdefault(kind, []).append(j)
+    for j, key in enumerate(keys):
+        indices.setdefault(key, []).append(j)
     return list(indices.values())
 
 
-def prune(values, types):
-    """Kept parameters: each with a gradient not over PRUNE_RATIO times the mean of its type's others."""
+def parts(parameters, method):
+    """Index sets of the parameters that share one correction.
+
+    Bias-type and other parameters never share one, because eq. (10) weights them apart.
+    """
+    if method == "individual":
+        return [[j] for j in range(len(parameters))]
+    if method == "unified":
+        return groups([parameter.bias for parameter in parameters])
+    return groups([(parameter.type, parameter.bias) for parameter in parameters])
+
+
+def prune(values, keys):
+    """Kept parameters: each with a gradient not over PRUNE_RATIO times the mean of the others of its key."""
     kept = np.isfinite(values)
     magnitude = np.abs(values)
-    for members in groups(types):
+    for members in groups(keys):
         present = [j for j in members if np.isfinite(values[j])]
         if len(present) < 2:
             continue
@@ -249,21 +266,11 @@ def knee(distance, norm, alpha=1.0):
     return 0.5 * (at_low + at_high) * full
 
 
-def descent(values, kept, types, distance, settings):
-    """Unweighted move of every parameter by the chosen correction method."""
+def descent(values, kept, sets, distance, settings):
+    """Unweighted move of every parameter, with one correction for the kept members of each set."""
     move = np.zeros(len(values))
-    if settings.method == "individual":
-        for j in np.flatnonzero(kept):
-            size = abs(values[j])
-            if size > 0:
-                move[j] = -math.copysign(min(knee(distance, size, settings.alpha), settings.max_step), values[j])
-        return move
-
-    if settings.method == "unified":
-        sets = [list(np.flatnonzero(kept))]
-    else:
-        sets = [[j for j in members if kept[j]] for members in groups(types)]
     for members in sets:
+        members = [j for j in members if kept[j]]
         if not members:
             continue
         norm = float(np.linalg.norm(values[members]))
@@ -276,15 +283,22 @@ def descent(values, kept, types, distance, settings):
 
 def gradient_step(point, distance, figures, values, problem, settings):
     """New point after one gradient step from a point with the given gradient."""
-    types = [parameter.type for parameter in problem.parameters]
-    kept = prune(values, types) if settings.prune else np.isfinite(values)
-    weight = weights(problem, figures, problem.parameters, settings.a, settings.b)
-    move = descent(values, kept, types, distance, settings)
+    parameters = problem.parameters
+    keys = [(parameter.type, parameter.bias) for parameter in parameters]
+    kept = prune(values, keys) if settings.prune else np.isfinite(values)
+    weight = weights(problem, figures, parameters, settings.a, settings.b)
+
+    # leave parameters of weight 0 out of every norm
+    kept &= weight > 0
+    move = descent(values, kept, parts(parameters, settings.method), distance, settings)
     return clip(point + weight * move)
 
 
-def update(units, evaluator, problem, settings):
-    """Algorithm 1 for every unit, with all finite-difference points in one batch."""
+def update(units, evaluator, problem, settings, probed=None):
+    """Algorithm 1 for every unit, with all finite-difference points in one batch.
+
+    probed, when given, is called with the point, figures and distance of every finite-difference point.
+    """
     decisions, requests = [], []
     for unit in units:
         decision = decide(unit.previous, unit.distance, unit.locked, settings.delta)
@@ -307,8 +321,12 @@ def update(units, evaluator, problem, settings):
 
     start = 0
     for unit, points, signs in requests:
-        distances = [score(problem, figures) for figures in results[start:start + len(points)]]
+        figures = results[start:start + len(points)]
+        distances = [score(problem, result) for result in figures]
         start += len(points)
+        if probed:
+            for point, result, distance in zip(points, figures, distances):
+                probed(point, result, distance)
         values = gradient(unit.distance, distances, signs, settings.step)
         unit.point = gradient_step(unit.point, unit.distance, unit.figures, values, problem, settings)
     return decisions
