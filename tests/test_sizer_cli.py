@@ -44,14 +44,24 @@ def test_worker_crash_exits_non_zero(tmp_path, capsys):
 
 # A run in which no point has figures ends with a message
 def test_no_figures_exits_non_zero(tmp_path, capsys):
-    status, out, err = run_cli([CASES / "sizer_problems" / "no_figures.toml", "--starts", "2", "--iterations", "2",
+    status, out, err = run_cli([CASES / "sizer_problems" / "no_figures.toml", "--starts", "1", "--iterations", "2",
                                 "--workers", "1", "--run-dir", tmp_path / "run"], capsys)
     print(out, err)
     assert status == 3
-    assert "sizer: no point had figures in 2 iterations and 4 simulations" in err
+    assert "sizer: no point had figures in 2 iterations and 2 simulations" in err
     assert "idd_ua has no value" in err
     assert "best distance" not in out
     assert len([line for line in out.splitlines() if line.startswith("iteration ")]) == 2
+    assert "idd_ua has no value" in (tmp_path / "run" / "failures.txt").read_text()
+
+
+# A first batch of several points in which none has figures stops the run at once
+def test_first_batch_without_figures_stops(tmp_path, capsys):
+    status, out, err = run_cli([CASES / "sizer_problems" / "no_figures.toml", "--starts", "2", "--iterations", "2",
+                                "--workers", "1", "--run-dir", tmp_path / "run"], capsys)
+    assert status == 1
+    assert "every point of the first batch failed at tt: idd_ua has no value" in err
+    assert not [line for line in out.splitlines() if line.startswith("iteration ")]
 
 
 # Update settings on the command line
