@@ -157,7 +157,7 @@ Run the sizer from the root of the repository:
 
 The last seven options are the settings of the update, described with their limits under Reading of the update equations. The defaults of a and b are the paper's (section 4.1). The paper gives no values for the other five, so their defaults are the project's.
 
-A run with the same seed, problem and options repeats exactly. The sizer exits with status 2 when the problem or an option is refused, in which case nothing is simulated and the message names the option or the problem's key. It exits with 1 when a worker crashes or prints output that cannot be trusted, and with 3 when no point of the whole run had figures, giving the last reason a point was voided. A run that ends without meeting the specification exits 0 and reports its best point.
+A run with the same seed, problem and options repeats exactly. The sizer exits with status 2 when the problem or an option is refused, in which case nothing is simulated and the message names the option or the problem's key. It exits with 1 when a worker crashes or prints output that cannot be trusted, or when no point of the first batch (of more than one point) has figures at some corner, which points at the template rather than at the points. It exits with 3 when no point of the whole run had figures, giving the last reason a point was voided. The reason of every point without a result is written to failures.txt in the run folder. A run that ends without meeting the specification exits 0 and reports its best point.
 
 CI runs a short form at tt with 4 units and 5 iterations (`make sizer-short`).
 
@@ -196,7 +196,7 @@ Evaluation engine
 
 Each corner runs in its own ngspice processes, because the kit's process corners are separate sections of its model library and alterparam cannot move a circuit from one to another. The sizer writes the corner's section out as plain .include lines and replaces its typical resistor and capacitor files with the corner's own (high at ss_hot, low at ff_cold), as the kit pairs its passive corners with typical transistors only. Every corner run of a point counts as one simulation.
 
-A batch of points is split among the workers, and each worker owns a run folder (build/sizer/NAME/workerK) with a .spiceinit that holds ngspice to one thread. One ngspice process loads the models once and then runs every point of its share from its control section. For each point the control section prints a start line with the point's index, destroys every plot, sets each parameter with alterparam and its full value, resets the circuit, runs the template's block, and prints each figure under a name that carries the index (dhv12_gain_db for point 12), then an end line. The engine reads the output in order and rejects it as stale when a point starts out of turn, when a figure appears under another point's index or twice, or when a figure is printed outside its point. An ngspice error or a failed measurement inside a point's lines voids that point. After an error that loses the circuit (a size outside the model bins, for example), the points that follow are run again in a new process.
+A batch of points is cut, for each corner, into twice as many tasks as there are workers, so that the pool stays full and a slow point holds up only a small task. Each worker owns a run folder (build/sizer/NAME/workerK) with a .spiceinit that holds ngspice to one thread. For each task, one ngspice process loads the models once and then runs every point of the task from its control section. For each point the control section prints a start line with the point's index, destroys every plot, sets each parameter with alterparam and its full value, resets the circuit, runs the template's block, and prints each figure under a name that carries the index (dhv12_gain_db for point 12), then an end line. The engine reads the output in order and rejects it as stale when a point starts out of turn, when a figure appears under another point's index or twice, or when a figure is printed outside its point. An ngspice error or a failed measurement inside a point's lines voids that point. After an error that loses the circuit (a size outside the model bins, for example), the points that follow are run again in a new process.
 
 A point without a fresh result at any corner scores an infinite distance, which is the worst shortfall. It never becomes a unit's best point or the group's, and a finite-difference point without a result leaves its parameter out of that step's gradient.
 
