@@ -27,6 +27,7 @@ def main(argv=None):
     parser.add_argument("--single", type=int, default=16, help="points run one ngspice process each")
     parser.add_argument("--library", type=int, default=4, help="points run one process each, loading the models by .lib")
     parser.add_argument("--workers", default="1,2,4,8", help="worker counts of the scaling runs")
+    parser.add_argument("--repeat", type=int, default=3, help="runs of each worker count, of which the median counts")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--run-dir", default="build/sizer/throughput")
     options = parser.parse_args(argv)
@@ -56,28 +57,34 @@ def main(argv=None):
     print(f"one process per point, models loaded by .lib: {options.library} points in {seconds:.2f} s, "
           f"{library_rate:.3f} points/s", flush=True)
 
-    # The same points batched in one process
+    # The same points batched on one worker
     evaluator = engine.Evaluator(sizing, engine.LocalBackend(1, os.path.join(options.run_dir, "same")))
     batched_rate, seconds = rate(lambda: evaluator.evaluate_values(points[:options.single]), options.single)
-    print(f"batched, the same {options.single} points in one process: {seconds:.2f} s, {batched_rate:.2f} points/s",
+    print(f"batched, the same {options.single} points on one worker: {seconds:.2f} s, {batched_rate:.2f} points/s",
           flush=True)
 
-    # Batches over 1, 2, 4 and 8 workers
+    # Batches over 1, 2, 4 and 8 workers, each repeated, taking the median rate
     rates = {}
     for workers in (int(word) for word in options.workers.split(",")):
-        evaluator = engine.Evaluator(sizing, engine.LocalBackend(workers, os.path.join(options.run_dir, f"w{workers}")))
-        results = []
-        rates[workers], seconds = rate(lambda: results.extend(evaluator.evaluate_values(points)), options.points)
-        failed = sum(result is None for result in results)
-        print(f"batched, {workers} workers: {options.points} points in {seconds:.2f} s, {rates[workers]:.2f} points/s, "
-              f"{failed} without a result", flush=True)
+        measured = []
+        for attempt in range(options.repeat):
+            folder = os.path.join(options.run_dir, f"w{workers}")
+            evaluator = engine.Evaluator(sizing, engine.LocalBackend(workers, folder))
+            results = []
+            value, seconds = rate(lambda: results.extend(evaluator.evaluate_values(points)), options.points)
+            measured.append(value)
+            failed = sum(result is None for result in results)
+            print(f"batched, {workers} workers, run {attempt + 1}: {options.points} points in {seconds:.2f} s, "
+                  f"{value:.2f} points/s, {failed} without a result", flush=True)
+        rates[workers] = float(numpy.median(measured))
 
     # Ratio and scaling
     print(f"ratio, batched against one process per point: {batched_rate / single_rate:.1f}")
     print(f"ratio, batched against one process per point loading the models by .lib: {batched_rate / library_rate:.1f}")
     first = min(rates)
     for workers, value in rates.items():
-        print(f"scaling at {workers} workers: {value / (rates[first] * workers / first) * 100:.0f}% of linear")
+        print(f"scaling at {workers} workers: median {value:.2f} points/s, "
+              f"{value / (rates[first] * workers / first) * 100:.0f}% of linear")
     return 0
 
 
