@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. Rows P1 to P7 come from a reading of the primitives with their extracted netlists and 300-sample mismatch runs, and from trying the README on a fresh clone with an empty HOME, as a new user would. A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
+This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. Rows P1 to P7 come from a reading of the primitives with their extracted netlists and 300-sample mismatch runs, and from trying the README on a fresh clone with an empty HOME, as a new user would. Rows Z1 to Z10 come from a review of the sizer by a reviewer who had no part in building it, who read the code, the template and the tests and ran the sizer on the Miller OTA problem. A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,53 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - Degrades every later row that relies on the primitives' rows.
      - Both rows are tightened to the hand figures of the 6 um drawing with their allowances: pmos_mirror_sigma to 2.6% (1.93% by hand, 35% above it), pmos_mirror_error_mid to 1.26% (0.97% by hand at the worst corner, 30% above it). Every other row was checked the same way: nmos_mirror_error_mid passed a doubled error at most corners and is tightened from 5.5% to 3.5%, mim_mismatch is tightened under P3, and a doubled error fails each of the others.
      - The tightened rows in ``signoff run signoff/primitives.toml`` and in the crossing run runs/primitives_crossings.md, and the limits of the primitives guide, which give each row's doubled-error figure.
+   * - Z1
+     - The hybrid sizer on sizing/miller_ota.toml at tt (seed 1, 20 units, 40 iterations) ended at a best distance of 0.2377 after 8080 simulations (power 0.112 mW, slew 13.3 V/us), and without refill no start of 20 reached the specification, though the hand-sized default point meets it. 197 of 200 random points had r at or below a, so nearly every unit moved its bias-type parameters only, and in the first update 10 of the 13 parameters did not move, Cc, Rz and w6 among them.
+     - Degrades the sizer proof.
+     - The PMOS tail and second-stage load (w5, w7, l5), which mirror the bias diode and set the branch currents, are bias-type in the problem file, as the paper counts the sizes of any bias circuit. Rows Z2 and Z3 are mended, and a, b, delta, gamma, step, alpha and max_step can be set on the command line for the proof's sweeps.
+     - Open: the 20-start proof (dhovel:sizer:proof) must show whether seed 1 reaches the specification. tests/test_sizer_cli.py: test_accepted_setting_reaches_the_update and test_refused_setting_names_its_option.
+   * - Z2
+     - In the bias-only regime a type's correction and direction used the norm of every kept gradient in the type, including those of parameters with weight 0. The bias diode's wb and lb moved 0.034 and 0.056 in normalized units, against 0.189 for ibias, which is alone in its type, with gradients of the same size.
+     - Degrades the sizer proof.
+     - Each type is split into its bias-type part and its other part, each with its own norm, knee and max_step, so that the weights of equation (10) scale corrections computed over the parameters they apply to. A part of weight 0 moves nothing and enters no norm. Pruning works within parts.
+     - tests/test_sizer_update.py: test_part_of_weight_zero_enters_no_norm, test_both_parts_move_just_above_a, test_prune_within_the_bias_part_of_a_type and test_worked_example.
+   * - Z3
+     - With a = 0, a finite-difference point met every bound (0.0987 mW, 60.41 dB, 27.8 MHz, 61.7 deg, 11.04 dB, 15.02 V/us), but the run reported a best distance of 0.0206, because only the units' own points updated the group's best.
+     - Degrades the sizer proof.
+     - Every point with figures that the sizer simulates, finite-difference points included, can become the group's best, and the run ends as soon as the best meets the specification. The guide states this as the project's addition to Algorithm 2.
+     - tests/test_sizer_hybrid.py: test_probe_that_meets_the_spec_ends_the_run, test_probe_short_of_the_spec_is_best_and_the_run_goes_on, test_probe_worse_than_the_unit_is_not_best and test_better_probe_picked_in_either_order.
+   * - Z4
+     - The correction is taken where the boundary curve's slope is 1, while the paper, through its reference for the generalized boundary curve, takes the point of smallest curvature radius. The two differ near the specification (A* of 0.47 against 1.0 at D = 0.5, 0.40 against 0.66 at D = 1) and agree from D = 2.
+     - Minor.
+     - The guide states the reading and gives both criteria at five distances, computed by doc/knee_criteria.py. The curvature criterion is not offered as a setting.
+     - doc/sizer.rst, section Reading of the update equations. Open: the curvature criterion as a setting, if the proof shows the slope criterion slows the units near the specification.
+   * - Z5
+     - The slew figure read exactly 0 for an edge that did not reach 1.1 V within 400 ns and for a fall from an output that never rose, at 34 of 80 random points at tt, which leaves the sizer no gradient there.
+     - Minor.
+     - An edge that falls short of 90% reads 2 V/us times the share of the way from 1.0 V to 90% that it covered, and a fall from an output that never rose to 1.9 V reads as the rise does. The fallback stays at or below 2 V/us, under the bound of 15 V/us, so it cannot pass a design. A follower whose output does not move at all still reads 0.
+     - tests/test_sizing_miller_ota.py: test_a_dead_output_reads_no_slew and test_an_edge_either_side_of_the_window (2.3 V/us reads 2.3, 2.2 V/us reads 1.956).
+   * - Z6
+     - With 10 points a decade and a 5 ns step, the phase margin differed by up to 2.1 deg, the UBW by 3% and the slew by 4.3% from a sweep with 100 points a decade and a 0.5 ns step, over 80 points.
+     - Minor for the phase margin figure.
+     - The AC sweep has 50 points a decade and the transient a 1 ns step. A point costs about 0.2 s instead of 0.15 s.
+     - tests/test_sizing_miller_ota.py, the stand-in tests against the transfer function. Open: a stand-in whose crossing falls between two points of the sweep.
+   * - Z7
+     - The reasons of failed points were kept but never shown, a run in which no point had figures ended in a TypeError, a unit whose start failed re-simulated the same point until theta, and a template that fails every point ran all iterations before saying so.
+     - Minor.
+     - The reasons are written to failures.txt in the run folder. A run without any figures ends with a message and status 3. A unit without a locked point whose point fails is stopped at once and refilled. A first batch of more than one point in which no point has figures at some corner stops the run with status 1.
+     - tests/test_sizer_cli.py: test_no_figures_exits_non_zero and test_first_batch_without_figures_stops. tests/test_sizer_hybrid.py: test_failed_start_is_replaced_at_once and test_no_point_with_figures_gives_no_best. tests/test_sizer_engine.py: test_first_batch_all_failed_is_an_error, test_lone_failed_point_is_not_an_error and test_later_batch_all_failed_is_not_an_error.
+   * - Z8
+     - Each corner was cut into ceil(workers / corners) tasks, which gave 9 tasks on 8 workers. 80 points at 3 corners took 11.3 s on 4 workers in 6 tasks, against 9.4 s in 12.
+     - Minor.
+     - Each corner is cut into twice as many tasks as there are workers.
+     - tests/test_sizer_engine.py: test_tasks_fill_the_pool. runs/sizer_throughput.md.
+   * - Z9
+     - A task that runs past 3600 s raises an error and ends the whole run, and the limit is in seconds.
+     - Minor.
+     - Not adopted. Voiding a point by a clock would make the result of a run depend on the load of the machine. The time-out stays a guard against a hung process, which stops the run with an error and never skips a point silently. No hang was seen in 280 random points at three corners.
+     - None.
+   * - Z10
+     - The DE refill mutates the stopped unit's current point, which after a step back can be a point the unit itself rejected.
+     - Minor.
+     - The guide states the reading of "the sizes of the stopped unit" as its current point, as the paper words it.
+     - doc/sizer.rst, section Group and refill.

@@ -164,12 +164,12 @@ CI runs a short form at tt with 4 units and 5 iterations (`make sizer-short`).
 Progress lines
 --------------
 
-The sizer prints one line before it starts and one line after every iteration:
+The sizer prints one line before it starts and one line after every iteration. These are the first two lines of `make sizer-short` on an 8-core machine:
 
 .. code-block:: text
 
-   sizer: miller_ota, 13 parameters, 6 figures, corners tt, 4 units, seed 1, 2 workers
-   iteration 1: best 0.8123 (power_mw=0.1421 gain_db=55.1 ubw_mhz=12.3 pm_deg=41.2 gm_db=7.9 slew_vus=18.2), finished 0, stopped 0, continuing 4, simulations 56, 3.1 s
+   sizer: miller_ota, 13 parameters, 6 figures, corners tt, 4 units, seed 1, 8 workers
+   iteration 1: best 1.849 (power_mw=0.07865 gain_db=79.25 ubw_mhz=1.016 pm_deg=101.9 gm_db=36.67 slew_vus=0.7401), finished 0, stopped 0, continuing 4, simulations 56, 2.3 s
 
 .. list-table::
    :header-rows: 1
@@ -205,33 +205,33 @@ The pool is one of two backends with the same interface. The local backend runs 
 Throughput
 ----------
 
-The throughput run (runs/sizer_throughput.md) measures the Miller OTA problem at tt, with its operating point, AC sweep and follower transient, on 320 points drawn from seed 1 on an 8-core machine.
+The throughput run (runs/sizer_throughput.md) measures the Miller OTA problem at tt, with its operating point, AC sweep and follower transient, on 320 points drawn from seed 1 on an 8-core machine. Each batched rate is the median of three runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Points per second
-   * - one ngspice process per point
-     - 2.26
-   * - one process per point, models loaded by .lib
-     - 0.225
+   * - one ngspice process per point (32 points)
+     - 1.79
+   * - one process per point, models loaded by .lib (4 points)
+     - 0.223
    * - batched, 1 worker (the same 32 points)
-     - 6.87
+     - 4.69
    * - batched, 1 worker
-     - 6.01
+     - 5.21
    * - batched, 2 workers
-     - 12.27
+     - 11.39
    * - batched, 4 workers
-     - 19.57
+     - 19.70
    * - batched, 8 workers
-     - 42.06
+     - 35.90
 
-Batching is 3.0 times faster than one process per point, well short of the aim of 20. The models load in about 0.3 s as plain .include lines, and each point in a batch still costs about 80 ms for alterparam and reset, which parse the whole model deck again, beside about 20 ms of analyses. Against a process per point that loads the models by .lib, which takes about 5 s, batching is 30.5 times faster. Eight workers reach 87% of eight times the rate of one. To measure it again, run:
+Batching is 2.6 times faster than one process per point, well short of the aim of 20. The models load in about 0.3 s as plain .include lines, and each point in a batch still costs about 80 ms for alterparam and reset, which parse the whole model deck again, beside the analyses. Against a process per point that loads the models by .lib, which takes about 5 s, batching is 21.1 times faster. Eight workers reach 86% of eight times the rate of one. To measure it again, run:
 
 .. code-block:: sh
 
-   python -m dhovel.sizer.throughput sizing/miller_ota.toml --points 320 --single 32 --library 4 --workers 1,2,4,8
+   python -m dhovel.sizer.throughput sizing/miller_ota.toml --points 320 --single 32 --library 4 --workers 1,2,4,8 --repeat 3
 
 Reading of the update equations
 -------------------------------
