@@ -57,7 +57,7 @@ A problem is a TOML file, sizing/NAME.toml, beside a template deck. sizing/mille
      - yes
      - one table for each figure, with name, sense and bound, and optionally unit and about
 
-A parameter's type is one of current, voltage, width, length, resistor and capacitor, and bias = true marks a bias-type parameter (the bias current and the sizes of the bias circuit). The type and the bias flag together decide how the update groups the parameters, and the bias flag alone decides how it weights them. Widths and lengths are in um, as the kit's thick-oxide models read them. Because every Dhovel cell uses only the two thick-oxide transistors and the MIM capacitor, a resistor is the length in um of a triode transistor and a capacitor is the side in um of a square cap_mim_m3_1. The ranges must lie inside the kit's model bins.
+A parameter's type is one of current, voltage, width, length, resistor and capacitor, and bias = true marks a bias-type parameter (the bias current and the sizes of the bias circuit, which in miller_ota include the tail and second-stage load that mirror the bias diode). The type and the bias flag together decide how the update groups the parameters, and the bias flag alone decides how it weights them. Widths and lengths are in um, as the kit's thick-oxide models read them. Because every Dhovel cell uses only the two thick-oxide transistors and the MIM capacitor, a resistor is the length in um of a triode transistor and a capacitor is the side in um of a square cap_mim_m3_1. The ranges must lie inside the kit's model bins.
 
 .. list-table::
    :header-rows: 1
