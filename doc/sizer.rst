@@ -233,6 +233,82 @@ Batching is 2.6 times faster than one process per point, well short of the aim o
 
    python -m dhovel.sizer.throughput sizing/miller_ota.toml --points 320 --single 32 --library 4 --workers 1,2,4,8 --repeat 3
 
+Baselines and independent starts
+--------------------------------
+
+The module dhovel.sizer.baselines holds three sizers that compare the hybrid sizer with the paper's section 4 from the same starting points. They take the same problem, evaluator and settings as the hybrid sizer, and each is given its starting points as a list of normalized points, whose length sets the size of the group in place of the group setting. They are called from Python and have no command-line options.
+
+.. code-block:: python
+
+   from dhovel.sizer import baselines
+
+   outcomes = baselines.independent(problem, evaluator, settings, starts)
+   result = baselines.de(problem, evaluator, settings, seed, starts, budget=2800)
+   result = baselines.pso(problem, evaluator, settings, seed, starts, budget=2800)
+
+independent() runs Algorithm 1 from each start as its own unit, with the units, states and update of the hybrid sizer, and every unit's points and finite-difference points of an iteration go to the evaluator in one batch each. There is no refill, and one unit that meets the specification does not end the run. A unit finishes and drops out when its own point or one of its finite-difference points meets the specification, and it stops when theta iterations pass without a strict improvement of its own best. The run ends when no unit continues or after the iterations setting. It prints one line per iteration with the units finished, stopped and continuing, the simulations so far and the seconds since the start, and it returns one Start for each starting point, in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field of Start
+     - Meaning
+   * - index
+     - position of the start in the list
+   * - reached
+     - true when the unit's best distance is 0
+   * - iterations
+     - iterations the unit ran until it finished, stopped or the run ended
+   * - simulations
+     - simulations of the unit's own points and finite-difference points, each point counted at every corner
+   * - distance
+     - the unit's best distance over its own points and its finite-difference points
+   * - figures, point
+     - the figures and normalized point of that best, or None when no point of the unit had a result
+   * - seconds
+     - time from the start of the run until the unit finished or stopped, or until the run ended
+
+The evaluator counts simulations by batch, so each batch's count is split evenly over its points and given to the units that own them. The sum over the units is then exactly the evaluator's count.
+
+de() is the classic DE/rand/1/bin. For each target :math:`x_i`, three distinct individuals :math:`r_1, r_2, r_3`, none of them :math:`i`, give the donor :math:`x_{r1} + F (x_{r2} - x_{r3})` with :math:`F` = mr. Binomial crossover takes each coordinate from the donor with probability cr and always coordinate :math:`j_{rand}`, and the trial is clipped to [0, 1]. A trial replaces its target when its distance is no greater than the target's, so a trial wins a tie. A population of fewer than four is refused.
+
+pso() is the global-best particle swarm, whose defaults are the paper's settings (Table 3), with
+
+.. math::
+
+   v \leftarrow w v + c_1 r_1 (p_{best} - x) + c_2 r_2 (g_{best} - x), \qquad x \leftarrow x + v
+
+where :math:`r_1` and :math:`r_2` are drawn uniformly for every particle and coordinate. The velocity is clamped to :math:`\pm` vmax, and a coordinate that leaves [0, 1] is clipped and its velocity set to 0. A particle's best and the swarm's best change only on a strict improvement, and a best is only ever a point with a result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Argument or setting
+     - Used by
+     - Meaning
+   * - iterations
+     - all three
+     - iterations at most (40 in the paper)
+   * - theta and the update settings
+     - independent()
+     - as for the hybrid sizer
+   * - mr, cr
+     - de()
+     - :math:`F` and crossover rate (0.6 and 0.7 in the paper)
+   * - w, c1, c2, vmax
+     - pso()
+     - inertia, acceleration coefficients and velocity limit (defaults 0.9, 2, 2 and 1.0)
+   * - seed
+     - de(), pso()
+     - seed of the one generator that makes every draw
+   * - budget
+     - de(), pso()
+     - simulations at most, counted on the evaluator, or None
+
+In de() and pso() the first iteration simulates the starts, and every later iteration simulates one new point per individual in one batch. The run ends when the best point meets the specification, after the iterations setting, or before an iteration whose simulations would take the evaluator's count past the budget, so the budget is never exceeded. An iteration costs one simulation per individual and corner (a problem without corners counts one per individual). Both return the hybrid sizer's Result, whose best is taken over every simulated point, and both print the hybrid sizer's progress line after each iteration. There, finished is 1 once the best meets the specification, stopped is always 0 and continuing is the size of the group.
+
+The paper names DE and PSO without fixing their details, so these choices are the project's. DE is the rand/1/bin variant with :math:`F` = mr, rather than the best-based mutation of equation (15) that the hybrid sizer uses to refill. PSO clamps the velocity to :math:`\pm` vmax (1.0, the whole range), starts every velocity at 0, and zeroes the velocity of a clipped coordinate. Until a particle's own point has a result it feels no pull towards its own best, and until some point has a result none towards the swarm's best, so a swarm none of whose points has a result does not move. The budget rule stops before an iteration rather than cutting one short, so every iteration simulates the whole group.
+
 Reading of the update equations
 -------------------------------
 
@@ -398,6 +474,8 @@ Equation (10) sets the weights from :math:`r`, the worst ratio of a figure to it
    w_B = 1 - r^b,\ w_O = r^b \quad \text{otherwise}
 
 Here :math:`w_B` applies to bias-type parameters (bias = true in the problem file) and :math:`w_O` to every other parameter. A point without a result has :math:`r = -\infty`. Equation (11) scales each move by its weight, :math:`p_{new} = p + w \cdot \Delta p`, and the new point is clipped to [0, 1]. A part whose weight is 0 does not move and its gradients enter no norm, so at or below :math:`r = a` each bias part moves by its own full correction. Note that at or below :math:`r = a` a figure that only non-bias parameters affect cannot change.
+
+With bias_aware = False in the settings every weight is 1, whatever :math:`r`, which is the paper's Without Bias-Aware column of Table 2. Every part then moves by its whole correction. This setting has no command-line option.
 
 Step back
 ~~~~~~~~~

@@ -279,6 +279,36 @@ def test_weights_of_a_failed_point_move_bias_only():
     assert weights(problem, None, problem.parameters, 0.5, 3).tolist() == [1.0, 0.0]
 
 
+@pytest.mark.parametrize("value", [0.2, 0.5, 0.5001, 0.9, 1.3])
+def test_weights_without_bias_awareness_are_one(value):
+    problem = ratio_problem()
+    weight = weights(problem, {"gain": value}, problem.parameters, 0.5, 3, aware=False)
+    assert weight.tolist() == [1.0, 1.0]
+    assert weights(problem, None, problem.parameters, 0.5, 3, aware=False).tolist() == [1.0, 1.0]
+
+
+@pytest.mark.parametrize("value", [0.3, 0.5, 0.5001, 0.8])
+def test_step_without_bias_awareness_moves_every_part_fully(value):
+    problem = shared_width()
+    figures = {"gain": value}
+    distance = problem.distance(figures)
+    values = np.array([-0.9, -0.6, 0.1, -0.2])
+    start = np.full(4, 0.5)
+    settings = Settings(bias_aware=False)
+    assert Settings().bias_aware
+
+    # every part takes its whole unweighted correction
+    kept = prune(values, [(parameter.type, parameter.bias) for parameter in problem.parameters])
+    move = descent(values, kept, parts(problem.parameters, "type"), distance, settings)
+    point = gradient_step(start, distance, figures, values, problem, settings)
+    aware = gradient_step(start, distance, figures, values, problem, Settings())
+    print(f"  r = {value}: move {np.round(point - start, 4).tolist()}, "
+          f"bias-aware {np.round(aware - start, 4).tolist()}")
+    assert (point - start).tolist() == pytest.approx(move.tolist())
+    assert np.all(move != 0)
+    assert point.tolist() != aware.tolist()
+
+
 # Step-back rule
 
 def test_small_improvements_keep_descending():

@@ -66,14 +66,14 @@ def refill(index, points, states, best, rng, settings):
     return mutate(points[index], best, points[first], points[second], rng, settings)
 
 
-def _evaluate(evaluator, points):
+def evaluate(evaluator, points):
     results = evaluator.evaluate(points)
     if len(results) != len(points):
         raise ValueError(f"evaluation: {len(results)} results for {len(points)} points")
     return results
 
 
-def _line(record, elapsed):
+def progress(record, elapsed):
     if record.figures is None:
         figures = "no figures"
     else:
@@ -109,7 +109,7 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
     for iteration in range(1, settings.iterations + 1):
         # evaluate every unit that continues
         active = [unit for unit in units if unit.state == "continue"]
-        results = _evaluate(evaluator, [unit.point for unit in active])
+        results = evaluate(evaluator, [unit.point for unit in active])
         for unit, figures in zip(active, results):
             observe(unit, figures, problem, settings.theta)
             consider(unit.point, figures, unit.distance)
@@ -132,7 +132,7 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
         record = Record(iteration, best_distance, best_figures, evaluator.simulations,
                         states.count("finish"), states.count("stop"), states.count("continue"))
         history.append(record)
-        log(_line(record, time.monotonic() - clock))
+        log(progress(record, time.monotonic() - clock))
         if done:
             break
 

@@ -28,6 +28,7 @@ class Settings:
     method: str = "type"
     prune: bool = True
     refill: bool = True
+    bias_aware: bool = True
 
     def __post_init__(self):
         if self.method not in METHODS:
@@ -182,8 +183,10 @@ def prune(values, keys):
     return kept
 
 
-def weights(problem, figures, parameters, a, b):
-    """Bias-aware weights of eq. (10), one per parameter."""
+def weights(problem, figures, parameters, a, b, aware=True):
+    """Bias-aware weights of eq. (10), one per parameter, or all 1 when not aware."""
+    if not aware:
+        return np.ones(len(parameters))
     ratio = min(problem.ratio(figures), 1.0)
     if ratio <= a:
         bias, other = 1.0, 0.0
@@ -286,7 +289,7 @@ def gradient_step(point, distance, figures, values, problem, settings):
     parameters = problem.parameters
     keys = [(parameter.type, parameter.bias) for parameter in parameters]
     kept = prune(values, keys) if settings.prune else np.isfinite(values)
-    weight = weights(problem, figures, parameters, settings.a, settings.b)
+    weight = weights(problem, figures, parameters, settings.a, settings.b, settings.bias_aware)
 
     # leave parameters of weight 0 out of every norm
     kept &= weight > 0
