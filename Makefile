@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all build netlists layouts test signoff sizer-short
+.PHONY: all build netlists layouts test signoff sizer-short proof-short
 .NOTPARALLEL:
 
 all: build signoff
@@ -28,6 +28,11 @@ test: netlists $(SETUP)
 # The sizer's short form, as CI runs it
 sizer-short: $(SETUP)
 	$(PYTHON) -m dhovel.sizer sizing/miller_ota.toml --seed 1 --starts 4 --iterations 5
+
+# The sizing proof's short form, as CI runs it
+proof-short: $(SETUP)
+	$(PYTHON) -m dhovel.sizer.proof sizing/miller_ota.toml --seed 1 --starts 2 --iterations 3 \
+		--out build/sizer/proof-short.md --run-dir build/sizer/proof-short
 
 # Run every configuration before failing, so one report does not hide another
 signoff:

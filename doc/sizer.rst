@@ -233,6 +233,37 @@ Batching is 2.6 times faster than one process per point, well short of the aim o
 
    python -m dhovel.sizer.throughput sizing/miller_ota.toml --points 320 --single 32 --library 4 --workers 1,2,4,8 --repeat 3
 
+Sizing proof
+------------
+
+The proof runs the sizer and the paper's experiments on sizing/miller_ota.toml from one set of starting points, drawn once from the seed (numpy ``default_rng(seed).random((starts, 13))``) and shared by every part. Each run has its own evaluator, so its simulations are counted from zero. Run it from the root of the repository:
+
+.. code-block:: sh
+
+   python -m dhovel.sizer.proof sizing/miller_ota.toml --seed 1 --starts 20 --iterations 40
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+   * - spec
+     - the deterministic update alone (Algorithm 1) from each start against the full specification, then the hybrid sizer from the same starts
+   * - table1
+     - the update alone on 50 dB of gain, correcting by equation (6), (4), and (9) without and with pruning
+   * - table2
+     - the update alone on 100 dB of gain without bias-aware weights and with a = 0.5 and b = 1 to 4, giving the mean and population variance of each start's best gain
+   * - figure4
+     - the hybrid, the group without refill, DE and PSO (w = 0.9, c1 = c2 = 2) on 100 dB of gain, with the best gain against iteration and against simulations plotted
+   * - budget
+     - DE and PSO on the full specification with as many simulations as the hybrid run of part spec took
+
+The options are those of the sizer's seed, starts, iterations, workers and run folder (default build/sizer/proof), and --parts, a comma-separated subset of the parts. The report goes to --out (default runs/sizer_proof.md) and the plot beside it as a PNG unless --plot names another file. The report gives the command, the seed, the cores and the wall time of each part, and sets each table beside the paper's figures for its two-stage op-amp. It is not written when a part that was asked for has no table, no rows or no wall time.
+
+DE needs a population of at least 4. DE and PSO therefore take max(4, starts) points drawn from the same seed, the first of which are the shared starts. The target of part table2 is 100 dB rather than a higher one, because the weights of equation (10) depend on b only where the ratio of gain to target exceeds a = 0.5. At a target of 200 dB that ratio stays at or below 0.5 for every gain up to 100 dB, so every b would give the same run. The sizer takes b from 1 up, so the paper's column for b = 0 is left empty. Part budget reuses the hybrid run of part spec when both run together, since its starts, seed and settings are the same.
+
+The proof is a study, and it does not fail on a count. It exits with status 2 when the problem is refused and with 1 when a worker crashes. CI runs the short form, 2 starts and 3 iterations into build/sizer/proof-short.md (`make proof-short`), which takes under 3 minutes on two cores. The proof needs matplotlib, which the proof and test extras of pyproject.toml install.
+
 Reading of the update equations
 -------------------------------
 
