@@ -191,6 +191,18 @@ def test_gain_at_takes_the_last_record_within_the_count():
     assert proof.gain_at_iteration(history, 2) == 62.0
 
 
+def test_cheapest_per_iteration_in_either_order():
+    dear = hybrid.Result(None, None, 0.5, 40, 11200)
+    cheap = hybrid.Result(None, None, 0.5, 40, 800)
+    short = hybrid.Result(None, None, 0.5, 27, 8000)
+    assert proof.cheapest({"hybrid": dear, "DE": cheap}) == "DE"
+    assert proof.cheapest({"DE": cheap, "hybrid": dear}) == "DE"
+    assert proof.cheapest({"group without refill": short, "hybrid": dear}) == "hybrid"
+    assert proof.cheapest({"hybrid": dear, "group without refill": short}) == "hybrid"
+    with pytest.raises(ValueError, match="cheapest"):
+        proof.cheapest({})
+
+
 # Starts and derived problems
 
 def test_population_begins_with_the_starts():

@@ -391,8 +391,8 @@ def run_figure4(setup, plot_path):
                                    setup.population, log=setup.log("PSO"), w=0.9, c1=2.0, c2=2.0)
 
     # compare where the cheapest sizer per iteration ends
-    cheapest = min(results, key=lambda name: results[name].simulations / max(results[name].iterations, 1))
-    equal = results[cheapest].simulations
+    least = cheapest(results)
+    equal = results[least].simulations
     rows = []
     for name, result in results.items():
         final = result.figures["gain_db"] if result.figures else None
@@ -407,7 +407,7 @@ def run_figure4(setup, plot_path):
                      f"(DE and PSO {size})",
                      ["Sizer", "Stops at iteration", "Simulations", "Best gain by iteration 3 (dB)",
                       "Best gain at the end (dB)", f"Best gain within {equal} simulations (dB)", "Paper"], rows,
-                     f"Equal simulations are those at which {cheapest}, the cheapest per iteration, ends. A sizer "
+                     f"Equal simulations are those at which {least}, the cheapest per iteration, ends. A sizer "
                      f"whose first iteration alone takes more has none.")
 
     # best gain against iteration
@@ -429,6 +429,13 @@ def run_figure4(setup, plot_path):
     plot(plot_path, results, FIGURE4_GAIN)
     setup.say(f"figure4: plot written to {plot_path}")
     setup.report.image("figure4", plot_path, "Best gain against iteration and against simulations")
+
+
+def cheapest(results):
+    """Name of the result with the fewest simulations per iteration, the first of equals."""
+    if not results:
+        raise ValueError("cheapest: no results")
+    return min(results, key=lambda name: results[name].simulations / max(results[name].iterations, 1))
 
 
 def gain_at_iteration(history, iteration):
