@@ -324,16 +324,17 @@ def run_table1(setup):
         evaluator = setup.evaluator(problem, "table1", label)
         starts = baselines.independent(problem, evaluator, settings, setup.starts, log=setup.log(label))
         hits = count(problem, starts)
+        first = sum(start.reached and start.iterations == 1 for start in starts)
         simulations = float(np.mean([start.simulations for start in starts]))
         seconds = float(np.mean([start.seconds for start in starts]))
-        setup.say(f"{label}: {hits} of {total} starts reach {TABLE1_GAIN:g} dB, mean {simulations:.1f} simulations "
-                  f"and {seconds:.2f} s per start")
+        setup.say(f"{label}: {hits} of {total} starts reach {TABLE1_GAIN:g} dB ({first} in the first iteration), "
+                  f"mean {simulations:.1f} simulations and {seconds:.2f} s per start")
         paper = PAPER_TABLE1[label]
-        rows.append([label, equation, f"{hits} of {total}", f"{simulations:.1f}", f"{seconds:.2f}",
+        rows.append([label, equation, f"{hits} of {total}", first, f"{simulations:.1f}", f"{seconds:.2f}",
                      f"{paper[0]} of 20", f"{paper[1]:.2f}"])
     setup.report.add("table1", f"Starts reaching {TABLE1_GAIN:g} dB within {setup.iterations} updates",
-                     ["Correction", "Equation", "Reached", "Mean simulations", "Mean seconds",
-                      "Paper reached", "Paper mean seconds"], rows,
+                     ["Correction", "Equation", "Reached", "In the first iteration", "Mean simulations",
+                      "Mean seconds", "Paper reached", "Paper mean seconds"], rows,
                      "Unified and individual run without gradient pruning. Every method uses the bias-aware "
                      "weights with a = 0.5 and b = 3. The starts of a method run together in batches, so a start's "
                      "seconds are the wall time from the start of the batched run to its own end, on this "
