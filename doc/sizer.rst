@@ -262,7 +262,7 @@ The options are those of the sizer's seed, starts, iterations, workers and run f
 
 DE needs a population of at least 4. DE and PSO therefore take max(4, starts) points drawn from the same seed, the first of which are the shared starts. The target of part table2 is 100 dB rather than a higher one, because the weights of equation (10) depend on b only where the ratio of gain to target exceeds a = 0.5. At a target of 200 dB that ratio stays at or below 0.5 for every gain up to 100 dB, so every b would give the same run. The sizer takes b from 1 up, so the paper's column for b = 0 is left empty. Part budget reuses the hybrid run of part spec when both run together, since its starts, seed and settings are the same.
 
-The proof is a study, and it does not fail on a count. It exits with status 2 when the problem is refused and with 1 when a worker crashes. CI runs the short form, 2 starts and 3 iterations into build/sizer/proof-short.md (`make proof-short`), which takes under 3 minutes on two cores. The proof needs matplotlib, which the proof and test extras of pyproject.toml install.
+The proof is a study, and it does not fail on a count. It exits with status 2 when the problem is refused and with 1 when a worker crashes. CI runs the short form, 2 starts and 3 iterations into build/sizer/proof-short.md (`make proof-short`), which takes about 3 minutes on two cores. The proof needs matplotlib, which the proof and test extras of pyproject.toml install.
 
 Reading of the update equations
 -------------------------------
