@@ -258,9 +258,9 @@ The proof runs the sizer and the paper's experiments on sizing/miller_ota.toml f
    * - budget
      - DE and PSO on the full specification with as many simulations as the hybrid run of part spec took
 
-The options are those of the sizer's seed, starts, iterations, workers and run folder (default build/sizer/proof), and --parts, a comma-separated subset of the parts. The report goes to --out (default runs/sizer_proof.md) and the plot beside it as a PNG unless --plot names another file. The report gives the command, the seed, the cores and the wall time of each part, and sets each table beside the paper's figures for its two-stage op-amp. It is not written when a part that was asked for has no table, no rows or no wall time.
+The options are those of the sizer's seed, starts, iterations, workers and run folder (default build/sizer/proof), --parts, a comma-separated subset of the parts, and the gain targets below. The report goes to --out (default runs/sizer_proof.md) and the plot beside it as a PNG unless --plot names another file. The report gives the command, the seed, the cores and the wall time of each part, and sets each table beside the paper's figures for its two-stage op-amp. It is not written when a part that was asked for has no table, no rows or no wall time.
 
-DE needs a population of at least 4. DE and PSO therefore take max(4, starts) points drawn from the same seed, the first of which are the shared starts. The target of part table2 is 100 dB rather than a higher one, because the weights of equation (10) depend on b only where the ratio of gain to target exceeds a = 0.5. At a target of 200 dB that ratio stays at or below 0.5 for every gain up to 100 dB, so every b would give the same run. The sizer takes b from 1 up, so the paper's column for b = 0 is left empty. Part budget reuses the hybrid run of part spec when both run together, since its starts, seed and settings are the same.
+DE needs a population of at least 4. DE and PSO therefore take max(4, starts) points drawn from the same seed, the first of which are the shared starts. The gain targets are 50 dB for table1 and 100 dB for figure4, as in the paper, and 100 dB for table2, whose target the paper gives only as one that cannot be reached. The options --table1-gain, --table2-gain and --figure4-gain set others. Note that the weights of equation (10) depend on b only where the ratio of gain to target exceeds a = 0.5, so at a target of 200 dB every b gives the same run unless a gain passes 100 dB. The sizer takes b from 1 up, so the paper's column for b = 0 is left empty. Part budget reuses the hybrid run of part spec when both run together, since its starts, seed and settings are the same.
 
 The proof is a study, and it does not fail on a count. It exits with status 2 when the problem is refused and with 1 when a worker crashes. CI runs the short form, 2 starts and 3 iterations into build/sizer/proof-short.md (`make proof-short`), which takes about 3 minutes on two cores. The proof needs matplotlib, which the proof and test extras of pyproject.toml install.
 

@@ -305,7 +305,7 @@ def test_short_proof_on_fakes(fakes, tmp_path, capsys):
     assert len(names) == len(set(names))
     bounds = {(part, name): [figure.bound for figure in sizing.figures] for part, name, sizing in evaluators}
     assert bounds[("table1", "unified")] == [50.0]
-    assert bounds[("table2", "b = 3")] == [proof.TABLE2_GAIN]
+    assert bounds[("table2", "b = 3")] == [proof.GAINS["table2"]]
     assert bounds[("figure4", "DE")] == [100.0]
     assert len(bounds[("budget", "PSO")]) == 6
 
@@ -317,6 +317,31 @@ def test_short_proof_on_fakes(fakes, tmp_path, capsys):
     assert "| b = 0 | not run | not run | not run | not run | 62.27 | 21.00 |" in text
     assert "(proof-short.png)" in text
     assert (tmp_path / "proof-short.png").stat().st_size > 1000
+
+
+def test_gain_targets_from_the_command_line(fakes, tmp_path, capsys):
+    evaluators = {}
+
+    def make(sizing, part, name):
+        evaluators[(part, name)] = [figure.bound for figure in sizing.figures]
+        return Fake(lambda point: {figure.name: ota_figures(point)[figure.name] for figure in sizing.figures})
+
+    out = tmp_path / "proof.md"
+    status = proof.main([str(MILLER), "--starts", "2", "--iterations", "2", "--parts", "table1,table2",
+                         "--table1-gain", "55", "--table2-gain", "150", "--out", str(out)], evaluators=make)
+    assert status == 0
+    assert evaluators[("table1", "individual")] == [55.0]
+    assert evaluators[("table2", "without bias-aware")] == [150.0]
+    text = out.read_text()
+    assert "table1 55 dB, table2 150 dB, figure4 100 dB" in text
+    assert "### Best gain over 2 starts on 150 dB, 2 iterations" in text
+
+
+@pytest.mark.parametrize("value", ["0", "-60", "inf"])
+def test_gain_target_refused(value, capsys):
+    with pytest.raises(SystemExit):
+        proof.arguments(["--table2-gain", value])
+    assert "--table2-gain" in capsys.readouterr().err
 
 
 def test_unknown_part_refused(capsys):

@@ -20,16 +20,14 @@ PARTS = ("spec", "table1", "table2", "figure4", "budget")
 
 TITLES = {
     "spec": "Full specification, deterministic update alone and hybrid",
-    "table1": "Table 1, correction methods on 50 dB of gain",
-    "table2": "Table 2, bias-aware weights on an unreachable gain",
-    "figure4": "Figure 4, four sizers on 100 dB of gain",
+    "table1": "Table 1, correction methods on a gain target",
+    "table2": "Table 2, bias-aware weights on a high gain target",
+    "figure4": "Figure 4, four sizers on a high gain target",
     "budget": "Full specification at equal simulations",
 }
 
-# Gain targets of the gain-only problems, dB
-TABLE1_GAIN = 50.0
-TABLE2_GAIN = 100.0
-FIGURE4_GAIN = 100.0
+# Gain targets of the gain-only problems by part, dB
+GAINS = {"table1": 50.0, "table2": 100.0, "figure4": 100.0}
 
 # DE needs a mutant from three others besides its target
 SMALLEST_POPULATION = 4
@@ -230,6 +228,7 @@ class Setup:
     report: Report
     evaluator: object
     say: object = print
+    gains: dict = field(default_factory=lambda: dict(GAINS))
     cache: dict = field(default_factory=dict)
 
     def settings(self, **chosen):
@@ -310,7 +309,8 @@ def result_row(label, result, names):
 
 
 def run_table1(setup):
-    problem = gain_problem(setup.problem, TABLE1_GAIN)
+    problem = gain_problem(setup.problem, setup.gains["table1"])
+    target = setup.gains["table1"]
     total = len(setup.starts)
     methods = [
         ("unified", "eq. (6)", setup.settings(method="unified", prune=False)),
@@ -320,19 +320,19 @@ def run_table1(setup):
     ]
     rows = []
     for label, equation, settings in methods:
-        setup.say(f"part table1: {label} ({equation}), {TABLE1_GAIN:g} dB, {total} starts")
+        setup.say(f"part table1: {label} ({equation}), {target:g} dB, {total} starts")
         evaluator = setup.evaluator(problem, "table1", label)
         starts = baselines.independent(problem, evaluator, settings, setup.starts, log=setup.log(label))
         hits = count(problem, starts)
         first = sum(start.reached and start.iterations == 1 for start in starts)
         simulations = float(np.mean([start.simulations for start in starts]))
         seconds = float(np.mean([start.seconds for start in starts]))
-        setup.say(f"{label}: {hits} of {total} starts reach {TABLE1_GAIN:g} dB ({first} in the first iteration), "
+        setup.say(f"{label}: {hits} of {total} starts reach {target:g} dB ({first} in the first iteration), "
                   f"mean {simulations:.1f} simulations and {seconds:.2f} s per start")
         paper = PAPER_TABLE1[label]
         rows.append([label, equation, f"{hits} of {total}", first, f"{simulations:.1f}", f"{seconds:.2f}",
                      f"{paper[0]} of 20", f"{paper[1]:.2f}"])
-    setup.report.add("table1", f"Starts reaching {TABLE1_GAIN:g} dB within {setup.iterations} updates",
+    setup.report.add("table1", f"Starts reaching {target:g} dB within {setup.iterations} updates",
                      ["Correction", "Equation", "Reached", "In the first iteration", "Mean simulations",
                       "Mean seconds", "Paper reached", "Paper mean seconds"], rows,
                      "Unified and individual run without gradient pruning. Every method uses the bias-aware "
@@ -342,20 +342,21 @@ def run_table1(setup):
 
 
 def run_table2(setup):
-    problem = gain_problem(setup.problem, TABLE2_GAIN)
+    problem = gain_problem(setup.problem, setup.gains["table2"])
+    target = setup.gains["table2"]
     total = len(setup.starts)
     cases = [("without bias-aware", setup.settings(bias_aware=False))]
     cases += [(f"b = {b}", setup.settings(a=0.5, b=b)) for b in (1, 2, 3, 4)]
     results = {}
     for label, settings in cases:
-        setup.say(f"part table2: {label}, {TABLE2_GAIN:g} dB, {total} starts, {setup.iterations} iterations")
+        setup.say(f"part table2: {label}, {target:g} dB, {total} starts, {setup.iterations} iterations")
         evaluator = setup.evaluator(problem, "table2", label)
         starts = baselines.independent(problem, evaluator, settings, setup.starts, log=setup.log(label))
         gains = [start.figures["gain_db"] for start in starts if start.figures is not None]
         mean, variance = statistics(gains)
         hits = count(problem, starts)
         setup.say(f"{label}: best gain mean {mean:.2f} dB, variance {variance:.2f} dB2 over {len(gains)} of "
-                  f"{total} starts with figures, {hits} at {TABLE2_GAIN:g} dB")
+                  f"{total} starts with figures, {hits} at {target:g} dB")
         results[label] = (mean, variance, len(gains), hits)
     rows = []
     for label, (paper_mean, paper_variance) in PAPER_TABLE2.items():
@@ -365,21 +366,22 @@ def run_table2(setup):
         else:
             ours = ["not run"] * 4
         rows.append([label] + ours + [f"{paper_mean:.2f}", f"{paper_variance:.2f}"])
-    setup.report.add("table2", f"Best gain over {total} starts on {TABLE2_GAIN:g} dB, {setup.iterations} iterations",
+    setup.report.add("table2", f"Best gain over {total} starts on {target:g} dB, {setup.iterations} iterations",
                      ["Weights", "Mean (dB)", "Variance (dB2)", "Starts with figures",
-                      f"Starts at {TABLE2_GAIN:g} dB", "Paper mean (dB)", "Paper variance"], rows,
+                      f"Starts at {target:g} dB", "Paper mean (dB)", "Paper variance"], rows,
                      "Every case but the first has a = 0.5 and corrects by type with pruning. The variance is "
                      "the population variance (numpy var with ddof = 0) of each start's best gain. The sizer "
                      "takes b from 1 up, so the paper's b = 0 is not run.")
 
 
 def run_figure4(setup, plot_path):
-    problem = gain_problem(setup.problem, FIGURE4_GAIN)
+    problem = gain_problem(setup.problem, setup.gains["figure4"])
+    target = setup.gains["figure4"]
     size = len(setup.population)
     population = setup.settings(group=size)
     results = {}
 
-    setup.say(f"part figure4: hybrid, {FIGURE4_GAIN:g} dB")
+    setup.say(f"part figure4: hybrid, {target:g} dB")
     results["hybrid"] = run_hybrid(setup, problem, "figure4", "hybrid", setup.settings())
     setup.say("part figure4: group without refill")
     results["group without refill"] = run_hybrid(setup, problem, "figure4", "group without refill",
@@ -402,11 +404,11 @@ def run_figure4(setup, plot_path):
         setup.say(f"{name}: stops at iteration {result.iterations} after {result.simulations} simulations, best gain "
                   f"{decibels(final)}, {decibels(early)} by iteration 3, {decibels(level)} within {equal} "
                   f"simulations")
-        rows.append([name, result.iterations, result.simulations, number(early), number(final), number(level),
-                     PAPER_FIGURE4[name]])
-    setup.report.add("figure4", f"Best gain on {FIGURE4_GAIN:g} dB, groups of {len(setup.starts)} "
+        rows.append([name, "yes" if result.reached else "no", result.iterations, result.simulations, number(early),
+                     number(final), number(level), PAPER_FIGURE4[name]])
+    setup.report.add("figure4", f"Best gain on {target:g} dB, groups of {len(setup.starts)} "
                      f"(DE and PSO {size})",
-                     ["Sizer", "Stops at iteration", "Simulations", "Best gain by iteration 3 (dB)",
+                     ["Sizer", "Reached", "Stops at iteration", "Simulations", "Best gain by iteration 3 (dB)",
                       "Best gain at the end (dB)", f"Best gain within {equal} simulations (dB)", "Paper"], rows,
                      f"Equal simulations are those at which {least}, the cheapest per iteration, ends. A sizer "
                      f"whose first iteration alone takes more has none.")
@@ -427,7 +429,7 @@ def run_figure4(setup, plot_path):
         curve.append(row)
     setup.report.add("figure4", "Best gain (dB) and simulations so far, by iteration",
                      ["Iteration"] + list(results), curve)
-    plot(plot_path, results, FIGURE4_GAIN)
+    plot(plot_path, results, target)
     setup.say(f"figure4: plot written to {plot_path}")
     setup.report.image("figure4", plot_path, "Best gain against iteration and against simulations")
 
@@ -526,9 +528,14 @@ def arguments(argv):
     parser.add_argument("--out", default="runs/sizer_proof.md", help="markdown report")
     parser.add_argument("--plot", help="PNG of Figure 4 (default: beside --out)")
     parser.add_argument("--run-dir", default="build/sizer/proof", help="folder of the workers' run folders")
+    for part, gain in GAINS.items():
+        parser.add_argument(f"--{part}-gain", type=float, default=gain, help=f"gain target of part {part}, dB")
     options = parser.parse_args(argv)
     if options.starts < 1 or options.iterations < 1 or options.workers < 1:
         parser.error("--starts, --iterations and --workers must be at least 1")
+    for part in GAINS:
+        if not 0 < getattr(options, f"{part}_gain") < math.inf:
+            parser.error(f"--{part}-gain must be positive and finite")
     options.parts = [part.strip() for part in options.parts.split(",") if part.strip()]
     unknown = [part for part in options.parts if part not in PARTS]
     if unknown or not options.parts:
@@ -560,13 +567,15 @@ def main(argv=None, evaluators=None):
         ["Starts", f"{options.starts}, numpy default_rng({options.seed}).random(({options.starts}, {sizing.size}))"],
         ["DE and PSO population", f"{len(population)}, the starts first"],
         ["Iterations", options.iterations],
+        ["Gain targets", ", ".join(f"{part} {getattr(options, f'{part}_gain'):g} dB" for part in GAINS)],
         ["Cores", f"{cores} of the machine's {os.cpu_count()}"],
         ["Workers", options.workers],
     ]
     report = Report(options.parts, facts)
     setup = Setup(sizing, starts, population, options.seed, options.iterations, report,
                   evaluators or local_evaluators(options.workers, options.run_dir),
-                  say=lambda line: print(line, flush=True))
+                  say=lambda line: print(line, flush=True),
+                  gains={part: getattr(options, f"{part}_gain") for part in GAINS})
     print(f"proof: {sizing.name}, parts {', '.join(options.parts)}, {options.starts} starts, seed {options.seed}, "
           f"{options.iterations} iterations, {cores} cores, {options.workers} workers, DE and PSO population "
           f"{len(population)}", flush=True)
