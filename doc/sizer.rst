@@ -328,7 +328,7 @@ The proof runs the sizer and the paper's experiments on sizing/miller_ota.toml f
    * - table1
      - the update alone on 50 dB of gain, correcting by equation (6), (4), and (9) without and with pruning
    * - table2
-     - the update alone on 100 dB of gain without bias-aware weights and with a = 0.5 and b = 1 to 4, giving the mean and population variance of each start's best gain
+     - the update alone on 150 dB of gain without bias-aware weights and with a = 0.5 and b = 1 to 4, giving the mean and population variance of each start's best gain
    * - figure4
      - the hybrid, the group without refill, DE and PSO (w = 0.9, c1 = c2 = 2) on 100 dB of gain, with the best gain against iteration and against simulations plotted
    * - budget
@@ -336,7 +336,7 @@ The proof runs the sizer and the paper's experiments on sizing/miller_ota.toml f
 
 The options are those of the sizer's seed, starts, iterations, workers and run folder (default build/sizer/proof), --parts, a comma-separated subset of the parts, and the gain targets below. The report goes to --out (default runs/sizer_proof.md) and the plot beside it as a PNG unless --plot names another file. The report gives the command, the seed, the cores and the wall time of each part, and sets each table beside the paper's figures for its two-stage op-amp. It is not written when a part that was asked for has no table, no rows or no wall time.
 
-DE needs a population of at least 4. DE and PSO therefore take max(4, starts) points drawn from the same seed, the first of which are the shared starts. The gain targets are 50 dB for table1 and 100 dB for figure4, as in the paper, and 100 dB for table2, whose target the paper gives only as one that cannot be reached. The options --table1-gain, --table2-gain and --figure4-gain set others. Note that the weights of equation (10) depend on b only where the ratio of gain to target exceeds a = 0.5, so at a target of 200 dB every b gives the same run unless a gain passes 100 dB. The sizer takes b from 1 up, so the paper's column for b = 0 is left empty. Part budget reuses the hybrid run of part spec when both run together, since its starts, seed and settings are the same.
+DE needs a population of at least 4. DE and PSO therefore take max(4, starts) points drawn from the same seed, the first of which are the shared starts. The gain targets are 50 dB for table1 and 100 dB for figure4, as in the paper, and 150 dB for table2, whose target the paper gives only as one that cannot be reached. The options --table1-gain, --table2-gain and --figure4-gain set others. The weights of equation (10) depend on b only where the ratio of gain to target exceeds a = 0.5, so the table2 target must be out of reach yet below twice the gains the OTA can reach. A first run at 100 dB saw 11 of 20 starts reach it without bias-aware weights, and at 200 dB every b would give the same run unless a gain passed 100 dB. The sizer takes b from 1 up, so the paper's column for b = 0 is left empty. Part budget reuses the hybrid run of part spec when both run together, since its starts, seed and settings are the same.
 
 The proof is a study, and it does not fail on a count. It exits with status 2 when the problem is refused and with 1 when a worker crashes. CI runs the short form, 2 starts and 3 iterations into build/sizer/proof-short.md (`make proof-short`), which takes about 3 minutes on two cores. The proof needs matplotlib, which the proof and test extras of pyproject.toml install.
 

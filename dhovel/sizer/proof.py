@@ -27,7 +27,7 @@ TITLES = {
 }
 
 # Gain targets of the gain-only problems by part, dB
-GAINS = {"table1": 50.0, "table2": 100.0, "figure4": 100.0}
+GAINS = {"table1": 50.0, "table2": 150.0, "figure4": 100.0}
 
 # DE needs a mutant from three others besides its target
 SMALLEST_POPULATION = 4
