@@ -1,6 +1,5 @@
 # Sizing proof tests
 
-import dataclasses
 import math
 import sys
 import types
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dhovel.sizer import hybrid, problem, update
+from dhovel.sizer import hybrid, problem, proof, update
 from sizer_fakes import Fake
 
 MILLER = Path(__file__).parent.parent / "sizing" / "miller_ota.toml"
@@ -62,26 +61,11 @@ def population_run(sizing, evaluator, settings, seed, starts, log=print, budget=
 
 FAKE_BASELINES = types.SimpleNamespace(independent=independent, de=population_run, pso=population_run, Start=Start)
 
-# Let the proof import where the real runners are not installed; every test below uses the stand-ins
-try:
-    from dhovel.sizer import baselines  # noqa: F401
-except ImportError:
-    sys.modules["dhovel.sizer.baselines"] = types.ModuleType("dhovel.sizer.baselines")
-
-from dhovel.sizer import proof  # noqa: E402
 
 
 @pytest.fixture
 def fakes(monkeypatch):
     monkeypatch.setattr(proof, "baselines", FAKE_BASELINES)
-
-    # Give the settings their bias_aware flag where update.py has none yet
-    names = {item.name for item in dataclasses.fields(update.Settings)}
-    if "bias_aware" not in names:
-        @dataclass(frozen=True)
-        class Settings(update.Settings):
-            bias_aware: bool = True
-        monkeypatch.setattr(proof.update, "Settings", Settings)
 
 
 def miller():
