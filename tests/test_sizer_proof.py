@@ -1,7 +1,6 @@
 # Sizing proof tests
 
 import math
-import sys
 import types
 from dataclasses import dataclass
 from pathlib import Path
