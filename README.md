@@ -15,9 +15,9 @@ Run both commands from the root of the repository. On a new machine that has the
 | `make` | builds every view into build/ and runs sign-off on every configuration in signoff/ |
 | `make test` | writes the netlists again and runs the tests with pytest |
 
-The Makefile sets up its own Python environment. The first command that needs Python creates a virtual environment in .venv and installs the package there with its test dependencies, so klayout, numpy, pytest and dask's distributed package come from PyPI. This is repeated whenever pyproject.toml is newer than the last installation. pip runs without a cache, so an empty HOME is fine. If python3 has no venv or ensurepip module, make stops and names the Debian package to install (python3.11-venv for Python 3.11). Note that the layouts always use the klayout module in .venv, because a virtual environment does not see a klayout module installed elsewhere on the machine.
+The Makefile sets up its own Python environment. The first command that needs Python creates a virtual environment in .venv and installs the package there with its test dependencies, so klayout, numpy, pytest, matplotlib and dask's distributed package come from PyPI. This is repeated whenever pyproject.toml is newer than the last installation. pip runs without a cache, so an empty HOME is fine. If python3 has no venv or ensurepip module, make stops and names the Debian package to install (python3.11-venv for Python 3.11). Note that the layouts always use the klayout module in .venv, because a virtual environment does not see a klayout module installed elsewhere on the machine.
 
-Another interpreter can be given on the command line (`make test PYTHON=/path/to/python3`). It must already have klayout, numpy, pytest and distributed, and .venv is then neither made nor used. The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own.
+Another interpreter can be given on the command line (`make test PYTHON=/path/to/python3`). It must already have klayout, numpy, pytest, distributed and matplotlib, and .venv is then neither made nor used. The targets `netlists`, `layouts`, `build` and `signoff` can also be run on their own.
 
 The times below were measured on this project's 8-core machine, in a fresh clone with an empty HOME, with every run held to two cores by `taskset -c 0,1` while other runs used the remaining cores.
 
@@ -35,6 +35,8 @@ The sizer runs on a problem file, which names a template deck, the parameters wi
     .venv/bin/python -m dhovel.sizer sizing/miller_ota.toml --seed 1 --starts 20 --iterations 40
 
 It prints a line for every iteration and ends with the best point it found. `make sizer-short` runs the short form that CI runs (4 units and 5 iterations at tt). doc/sizer.rst describes the problem files, the options, the progress lines and the evaluation engine, and runs/sizer_throughput.md holds the throughput run.
+
+The sizing proof, `.venv/bin/python -m dhovel.sizer.proof`, runs the sizer and the reference paper's experiments on the Miller OTA from 20 seeded starts and writes runs/sizer_proof.md with its plot. It takes about an hour on eight cores. `make proof-short` runs its short form (2 starts and 3 iterations), which CI runs as well.
 
 ## Output
 
@@ -80,7 +82,7 @@ The last line of the output is the verdict. A block counts as signed off only wh
 
 A check that cannot run, because of a missing file, a crash or a time-out, counts as failed. `make` runs every configuration before it exits, and exits non-zero when any of them does.
 
-CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, and python3.X-venv when python3 lacks venv), runs `make build`, `make test` and the sizer's short form (`make sizer-short`), prints signoff/pending and runs sign-off once on each configuration. A run must finish within 60 minutes on two cores.
+CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, and python3.X-venv when python3 lacks venv), runs `make build`, `make test` and the short forms of the sizer and of its proof (`make sizer-short`, `make proof-short`), prints signoff/pending and runs sign-off once on each configuration. A run must finish within 60 minutes on two cores.
 
 ## Repository layout
 
