@@ -36,7 +36,7 @@ The sizer runs on a problem file, which names a template deck, the parameters wi
 
 It prints a line for every iteration and ends with the best point it found. `make sizer-short` runs the short form that CI runs (4 units and 5 iterations at tt). doc/sizer.rst describes the problem files, the options, the progress lines and the evaluation engine, and runs/sizer_throughput.md holds the throughput run.
 
-The sizing proof, `.venv/bin/python -m dhovel.sizer.proof`, runs the sizer and the reference paper's experiments on the Miller OTA from 20 seeded starts and writes runs/sizer_proof.md with its plot. It takes about an hour on eight cores. `make proof-short` runs its short form (2 starts and 3 iterations), which CI runs as well.
+The sizing proof, `.venv/bin/python -m dhovel.sizer.proof`, runs the sizer and the reference paper's experiments on the Miller OTA from 20 seeded starts and writes runs/sizer_proof.md with its plot. It took 28 minutes on eight cores (runs/sizer_proof.md). `make proof-short` runs its short form (2 starts and 3 iterations), which CI runs as well.
 
 ## Output
 
