@@ -7,28 +7,8 @@ import pytest
 
 from dhovel.sizer.hybrid import mutate, partners, refill, run
 from dhovel.sizer.problem import Figure, Parameter, Problem
-from sizer_fakes import Fake
 from dhovel.sizer.update import Settings
-
-
-def amplifier():
-    parameters = [
-        Parameter("ibias", "current", 1e-6, 1e-4, True),
-        Parameter("vbias", "voltage", 0.5, 2.0, True),
-        Parameter("w1", "width", 1.0, 100.0, False),
-        Parameter("w2", "width", 1.0, 100.0, False),
-        Parameter("l1", "length", 0.5, 20.0, False),
-    ]
-    figures = [Figure("gain", "min", 70.0), Figure("bandwidth", "min", 10.0), Figure("power", "max", 1.0)]
-    return Problem("amplifier", Path("amplifier.toml"), Path("amplifier.spice"), parameters, figures)
-
-
-def amplifier_figures(point):
-    return {
-        "gain": 30 + 20 * point[0] + 15 * point[2] + 10 * point[4] + 5 * point[3] * point[4],
-        "bandwidth": 5 + 10 * point[1] - 3 * point[4] + 2 * point[2],
-        "power": 0.3 + 0.8 * point[0] + 0.2 * point[1] * point[3],
-    }
+from sizer_fakes import Fake, amplifier, amplifier_figures
 
 
 def flat():

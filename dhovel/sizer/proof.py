@@ -98,11 +98,11 @@ def statistics(values):
     return float(np.mean(values)), float(np.var(values, ddof=0))
 
 
-def gain_at(history, simulations):
-    """Best gain of the last record within a simulation count, or None when no record is."""
+def gain_at(history, simulations, field="simulations"):
+    """Best gain of the last record within a simulation count (or an iteration), or None when no record is."""
     best = None
     for record in history:
-        if record.simulations > simulations:
+        if getattr(record, field) > simulations:
             break
         if record.figures is not None:
             best = record.figures["gain_db"]
@@ -442,13 +442,7 @@ def cheapest(results):
 
 
 def gain_at_iteration(history, iteration):
-    best = None
-    for record in history:
-        if record.iteration > iteration:
-            break
-        if record.figures is not None:
-            best = record.figures["gain_db"]
-    return best
+    return gain_at(history, iteration, "iteration")
 
 
 def plot(path, results, target):
