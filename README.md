@@ -23,10 +23,10 @@ The times below were measured on this project's 8-core machine, in a fresh clone
 
 | Command | Time |
 |---|---|
-| `HOME=$(mktemp -d) taskset -c 0,1 make`, first run, including .venv | 61 s |
-| `HOME=$(mktemp -d) taskset -c 0,1 make test`, after that | 71 s |
-| `HOME=$(mktemp -d) taskset -c 0,1 make`, with .venv in place | 39 s |
-| `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, after `git clean -fdxq` | 150 s |
+| `HOME=$(mktemp -d) taskset -c 0,1 make`, first run, including .venv | 59 s |
+| `HOME=$(mktemp -d) taskset -c 0,1 make test`, after that | 88 s |
+| `HOME=$(mktemp -d) taskset -c 0,1 make`, with .venv in place | 35 s |
+| `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, after `git clean -fdxq` | 330 s |
 
 ## Sizing
 
