@@ -2,31 +2,19 @@
 
 import math
 import types
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dhovel.sizer import hybrid, problem, proof, update
+from dhovel.sizer.baselines import Start
 from sizer_fakes import Fake
 
 MILLER = Path(__file__).parent.parent / "sizing" / "miller_ota.toml"
 
 
 # Stand-ins for the DE, PSO and independent runners
-
-@dataclass
-class Start:
-    index: int
-    reached: bool
-    iterations: int
-    simulations: int
-    distance: float
-    figures: dict | None
-    point: np.ndarray | None
-    seconds: float
-
 
 def independent(sizing, evaluator, settings, starts, log=print):
     """Each start evaluated once, the way the real runner reports a unit that finishes or stops."""
