@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dhovel.sizer.hybrid import Record, Result, evaluate, progress
+from dhovel.sizer.hybrid import Best, Record, Result, check_starts, crossover, evaluate, progress
 from dhovel.sizer.update import Unit, clip, observe, score, update
 
 
@@ -21,17 +21,6 @@ class Start:
     figures: dict | None
     point: np.ndarray | None
     seconds: float
-
-
-def check_starts(problem, starts):
-    """Starting points as arrays clipped to [0, 1]."""
-    points = [np.array(point, dtype=float) for point in starts]
-    if not points:
-        raise ValueError("starts: need at least one point")
-    for point in points:
-        if point.shape != (problem.size,) or not np.all(np.isfinite(point)):
-            raise ValueError(f"starts: need points of {problem.size} finite coordinates")
-    return [clip(point) for point in points]
 
 
 def shares(total, count):
@@ -124,17 +113,6 @@ def independent(problem, evaluator, settings, starts, log=print):
 
 # Population runs
 
-class Best:
-    """Best point over every evaluated point; a point without a result never becomes it."""
-
-    def __init__(self):
-        self.point, self.figures, self.distance = None, None, math.inf
-
-    def consider(self, point, figures, distance):
-        if distance < self.distance:
-            self.point, self.figures, self.distance = point.copy(), figures, distance
-
-
 def population(problem, evaluator, settings, starts, log, budget, advance):
     """Shared loop of DE and PSO; advance(points, figures, distances) gives the next batch."""
     check_budget(budget)
@@ -173,9 +151,7 @@ def trial(index, points, rng, settings):
     others = [j for j in range(len(points)) if j != index]
     first, second, third = rng.choice(others, size=3, replace=False)
     donor = points[first] + settings.mr * (points[second] - points[third])
-    cross = rng.random(len(points[index])) <= settings.cr
-    cross[rng.integers(len(points[index]))] = True
-    return clip(np.where(cross, donor, points[index]))
+    return crossover(donor, points[index], rng, settings.cr)
 
 
 def select(targets, trials):

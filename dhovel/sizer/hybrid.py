@@ -49,12 +49,17 @@ def partners(index, states, rng):
     return int(first), int(second)
 
 
+def crossover(donor, point, rng, rate):
+    """Binomial crossover of eq. (16), with one coordinate always from the donor, clipped to [0, 1]."""
+    cross = rng.random(len(point)) <= rate
+    cross[rng.integers(len(point))] = True
+    return clip(np.where(cross, donor, point))
+
+
 def mutate(point, best, first, second, rng, settings):
     """DE mutation of eq. (15) and binomial crossover of eq. (16)."""
     donor = point + settings.mr * (best - point) + settings.mr * (first - second)
-    cross = rng.random(len(point)) <= settings.cr
-    cross[rng.integers(len(point))] = True
-    return clip(np.where(cross, donor, point))
+    return crossover(donor, point, rng, settings.cr)
 
 
 def refill(index, points, states, best, rng, settings):
@@ -64,6 +69,28 @@ def refill(index, points, states, best, rng, settings):
         return rng.random(len(points[index]))
     first, second = chosen
     return mutate(points[index], best, points[first], points[second], rng, settings)
+
+
+def check_starts(problem, starts):
+    """Starting points as arrays clipped to [0, 1]."""
+    points = [np.array(point, dtype=float) for point in starts]
+    if not points:
+        raise ValueError("starts: need at least one point")
+    for point in points:
+        if point.shape != (problem.size,) or not np.all(np.isfinite(point)):
+            raise ValueError(f"starts: need points of {problem.size} finite coordinates")
+    return [clip(point) for point in points]
+
+
+class Best:
+    """Best point over every evaluated point; a point without a result never becomes it."""
+
+    def __init__(self):
+        self.point, self.figures, self.distance = None, None, math.inf
+
+    def consider(self, point, figures, distance):
+        if distance < self.distance:
+            self.point, self.figures, self.distance = point.copy(), figures, distance
 
 
 def evaluate(evaluator, points):
@@ -92,19 +119,14 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
     rng = np.random.default_rng(seed)
     if starts is None:
         starts = rng.random((settings.group, problem.size))
-    starts = [clip(np.array(point, dtype=float)) for point in starts]
-    if len(starts) != settings.group or any(point.shape != (problem.size,) for point in starts):
+    starts = check_starts(problem, starts)
+    if len(starts) != settings.group:
         raise ValueError(f"starts: need {settings.group} points of {problem.size} coordinates")
 
     units = [Unit(point) for point in starts]
-    best_point, best_figures, best_distance = None, None, math.inf
+    best = Best()
     history = []
     clock = time.monotonic()
-
-    def consider(point, figures, distance):
-        nonlocal best_point, best_figures, best_distance
-        if distance < best_distance:
-            best_point, best_figures, best_distance = point.copy(), figures, distance
 
     for iteration in range(1, settings.iterations + 1):
         # evaluate every unit that continues
@@ -112,9 +134,9 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
         results = evaluate(evaluator, [unit.point for unit in active])
         for unit, figures in zip(active, results):
             observe(unit, figures, problem, settings.theta)
-            consider(unit.point, figures, unit.distance)
+            best.consider(unit.point, figures, unit.distance)
         states = [unit.state for unit in units]
-        done = best_distance == 0 or (not settings.refill and "continue" not in states)
+        done = best.distance == 0 or (not settings.refill and "continue" not in states)
 
         if not done:
             # replace stopped units by DE
@@ -122,18 +144,18 @@ def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
                 points = [unit.point.copy() for unit in units]
                 for index, state in enumerate(states):
                     if state == "stop":
-                        units[index] = Unit(refill(index, points, states, best_point, rng, settings))
+                        units[index] = Unit(refill(index, points, states, best.point, rng, settings))
 
             # update the evaluated units that continue, any of whose probes can become the best point
             moving = [unit for unit in units if unit.state == "continue" and unit.distance is not None]
-            update(moving, evaluator, problem, settings, probed=consider)
-            done = best_distance == 0
+            update(moving, evaluator, problem, settings, probed=best.consider)
+            done = best.distance == 0
 
-        record = Record(iteration, best_distance, best_figures, evaluator.simulations,
+        record = Record(iteration, best.distance, best.figures, evaluator.simulations,
                         states.count("finish"), states.count("stop"), states.count("continue"))
         history.append(record)
         log(progress(record, time.monotonic() - clock))
         if done:
             break
 
-    return Result(best_point, best_figures, best_distance, len(history), evaluator.simulations, history)
+    return Result(best.point, best.figures, best.distance, len(history), evaluator.simulations, history)
