@@ -227,7 +227,7 @@ The throughput run (runs/sizer_throughput.md) measures the Miller OTA problem at
    * - batched, 8 workers
      - 35.90
 
-Batching is 2.6 times faster than one process per point, well short of the aim of 20. The models load in about 0.3 s as plain .include lines, and each point in a batch still costs about 80 ms for alterparam and reset, which parse the whole model deck again, beside the analyses. Against a process per point that loads the models by .lib, which takes about 5 s, batching is 21.1 times faster. Eight workers reach 86% of eight times the rate of one. To measure it again, run:
+Batching is 2.6 times faster than one process per point, well short of the aim of 20. The models load in about 0.3 s as plain .include lines, and each point in a batch still costs about 80 ms for alterparam and reset, which parse the whole model deck again, beside the analyses (a separate timing, see runs/sizer_throughput.md). Against a process per point that loads the models by .lib, which takes about 5 s, batching is 21.1 times faster. Eight workers reach 86% of eight times the rate of one. To measure it again, run:
 
 .. code-block:: sh
 

@@ -39,7 +39,7 @@ Output:
 
 ## Why the ratio stays near 3
 
-The aim of 20 assumed that loading the kit's models costs about 5 s per process, which is what a deck pays when it loads the models with `.lib sky130.lib.spice tt`, because ngspice then reads the whole library file. The engine writes the corner's section out as plain .include lines, as signoff does, and the models then load in about 0.3 s. One process per point costs about 0.5 s, and a point in a batch about 0.2 s. Of the batched point, alterparam and reset take about 70 to 85 ms, because reset parses the whole model deck again, and the analyses take the rest. Batching therefore saves the process start and the model load, but not the parse that every new size needs, and the ratio cannot pass about 3 with this deck. Against a process per point that loads the models by .lib, the same batches are 21.1 times faster.
+The aim of 20 assumed that loading the kit's models costs about 5 s per process, which is what a deck pays when it loads the models with `.lib sky130.lib.spice tt`, because ngspice then reads the whole library file. The engine writes the corner's section out as plain .include lines, as signoff does, and the models then load in about 0.3 s. One process per point costs about 0.5 s, and a point in a batch about 0.2 s. Of the batched point, alterparam and reset take about 70 to 85 ms, because reset parses the whole model deck again, and the analyses take the rest. That split comes from a separate timing of 20 copies of the template's default point in one process on one core, made while the template was written, whose command is not kept; this run measures only the totals. Batching therefore saves the process start and the model load, but not the parse that every new size needs, and the ratio cannot pass about 3 with this deck. Against a process per point that loads the models by .lib, the same batches are 21.1 times faster.
 
 A higher ratio needs fewer parses per point, for example several copies of the testbenches with their own sizes in one deck, so that one reset serves many points. This has not been built.
 
