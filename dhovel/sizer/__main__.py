@@ -1,12 +1,16 @@
 # Hybrid sizer command line
 
 import argparse
+import dataclasses
+import math
 import os
 import sys
 from pathlib import Path
 
 from dhovel import kit
-from dhovel.sizer import engine, hybrid, problem, update
+import numpy as np
+
+from dhovel.sizer import baselines, engine, hybrid, problem, update
 
 
 UPDATE_OPTIONS = (
@@ -36,6 +40,11 @@ def arguments(argv):
     parser.add_argument("--iterations", type=int, default=40, help="iterations at most (N)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
     parser.add_argument("--corners", help="comma-separated subset of the problem's corners")
+    parser.add_argument("--sizer", choices=("hybrid", "de"), default="hybrid",
+                        help="the hybrid method, or DE/rand/1/bin from the same starts as a baseline")
+    parser.add_argument("--budget", type=int,
+                        help="simulations at most for --sizer de (default: the most that the hybrid can take, "
+                             "iterations x starts x (parameters + 1) x corners)")
     parser.add_argument("--method", choices=("type", "unified", "individual"), default="type",
                         help="correction by parameter type (eq. 8), one for all (eq. 5) or one per parameter (eq. 7)")
     parser.add_argument("--no-prune", action="store_true", help="keep every gradient")
@@ -53,6 +62,12 @@ def arguments(argv):
     options = parser.parse_args(argv)
     if options.starts < 1 or options.iterations < 1 or options.workers < 1:
         parser.error("--starts, --iterations and --workers must be at least 1")
+    if options.budget is not None and options.sizer != "de":
+        parser.error("--budget: only --sizer de takes a budget; the hybrid stops after --iterations")
+    if options.budget is not None and options.budget < 1:
+        parser.error("--budget must be at least 1")
+    if options.sizer == "de" and options.starts < 4:
+        parser.error("--starts: DE/rand/1 needs a population of at least 4")
 
     # check each update setting alone, so that a refusal names its option
     for option, _, _ in UPDATE_OPTIONS:
@@ -139,12 +154,13 @@ def main(argv=None):
             return 130
         finally:
             backend.close()
+    budget = options.budget or options.iterations * options.starts * (sizing.size + 1) * max(len(sizing.corners), 1)
+    method = f"DE, budget {budget} simulations" if options.sizer == "de" else "hybrid"
     print(f"sizer: {sizing.name}, {sizing.size} parameters, {len(sizing.figures)} figures, corners "
-          f"{', '.join(corner.name for corner in sizing.corners)}, {options.starts} units, seed {options.seed}, "
-          f"{backend.workers} workers", flush=True)
+          f"{', '.join(corner.name for corner in sizing.corners)}, {method}, {options.starts} units, "
+          f"seed {options.seed}, {backend.workers} workers", flush=True)
     try:
-        result = hybrid.run(sizing, evaluator, settings(options), seed=options.seed,
-                            log=lambda line: print(line, flush=True))
+        result = run(sizing, evaluator, options, budget)
     except engine.EngineError as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1
@@ -165,6 +181,21 @@ def main(argv=None):
     if evaluator.reasons:
         print(f"sizer: the reasons of the points without a result are in {failures}")
     return 0
+
+
+def run(sizing, evaluator, options, budget):
+    """The hybrid run, or DE from the hybrid's starts with a budget; Ctrl-C is Interrupted for both."""
+    log = lambda line: print(line, flush=True)
+    if options.sizer == "hybrid":
+        return hybrid.run(sizing, evaluator, settings(options), seed=options.seed, log=log)
+
+    # DE takes the hybrid's starts, and enough iterations that the budget ends it
+    starts = np.random.default_rng(options.seed).random((options.starts, sizing.size))
+    chosen = dataclasses.replace(settings(options), iterations=-(-budget // options.starts) + 1)
+    try:
+        return baselines.de(sizing, evaluator, chosen, options.seed, starts, log=log, budget=budget)
+    except KeyboardInterrupt:
+        raise hybrid.Interrupted(hybrid.Result(None, None, math.inf, 0, evaluator.simulations, [])) from None
 
 
 def simulate_point(sizing, evaluator, values, given):

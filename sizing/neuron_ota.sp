@@ -1,0 +1,224 @@
+Neuron OTA with its bias cell and the membrane: loop gain, open-loop gain, PSRR, current, gate bias, slew and reset residue
+
+* Starting point, sized by hand from the plan's study
+.param wb=4 lb=2 w5=16 w7=32
+.param w1=32 l1=4 w3=4 l3=4 w6=16
+.param cc=7.75 rz=4
+
+* Bias: NMOS diode on IBIAS, mirrored 1:1 into the PMOS diode whose unit the tail and load repeat
+.subckt bias vdd vss ibias pbias
+XNREF ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=2 m=2
+XNOUT pbias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=2 m=2
+XPD pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={wb} nf=1 ad='wb*0.29' as='wb*0.29'
++ pd='2*(wb+0.29)' ps='2*(wb+0.29)' nrd='0.14/wb' nrs='0.14/wb' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* Two-stage Miller OTA. The pair's body is its common source, the nulling resistor is a triode NMOS
+* with its gate at VDD, and S3 shorts the Miller capacitor from ZERO to OUT while PHA is high.
+.subckt miller_ota vdd vss inp inn out pbias pha
+XT tail pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={w5/4} nf=1 ad='w5/4*0.29' as='w5/4*0.29'
++ pd='2*(w5/4+0.29)' ps='2*(w5/4+0.29)' nrd='0.14/(w5/4)' nrs='0.14/(w5/4)' sa=0 sb=0 sd=0 mult=4 m=4
+XPA mir inn tail tail sky130_fd_pr__pfet_g5v0d10v5 L={l1} W={w1/2} nf=1 ad='w1/2*0.29' as='w1/2*0.29'
++ pd='2*(w1/2+0.29)' ps='2*(w1/2+0.29)' nrd='0.14/(w1/2)' nrs='0.14/(w1/2)' sa=0 sb=0 sd=0 mult=2 m=2
+XPB first inp tail tail sky130_fd_pr__pfet_g5v0d10v5 L={l1} W={w1/2} nf=1 ad='w1/2*0.29' as='w1/2*0.29'
++ pd='2*(w1/2+0.29)' ps='2*(w1/2+0.29)' nrd='0.14/(w1/2)' nrs='0.14/(w1/2)' sa=0 sb=0 sd=0 mult=2 m=2
+XMA mir mir vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w3/2} nf=1 ad='w3/2*0.29' as='w3/2*0.29'
++ pd='2*(w3/2+0.29)' ps='2*(w3/2+0.29)' nrd='0.14/(w3/2)' nrs='0.14/(w3/2)' sa=0 sb=0 sd=0 mult=2 m=2
+XMB first mir vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w3/2} nf=1 ad='w3/2*0.29' as='w3/2*0.29'
++ pd='2*(w3/2+0.29)' ps='2*(w3/2+0.29)' nrd='0.14/(w3/2)' nrs='0.14/(w3/2)' sa=0 sb=0 sd=0 mult=2 m=2
+XD out first vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w6/4} nf=1 ad='w6/4*0.29' as='w6/4*0.29'
++ pd='2*(w6/4+0.29)' ps='2*(w6/4+0.29)' nrd='0.14/(w6/4)' nrs='0.14/(w6/4)' sa=0 sb=0 sd=0 mult=4 m=4
+XL out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={w7/8} nf=1 ad='w7/8*0.29' as='w7/8*0.29'
++ pd='2*(w7/8+0.29)' ps='2*(w7/8+0.29)' nrd='0.14/(w7/8)' nrs='0.14/(w7/8)' sa=0 sb=0 sd=0 mult=8 m=8
+XR first vdd zero vss sky130_fd_pr__nfet_g5v0d10v5 L={rz} W=1.5 nf=1 ad='1.5*0.29' as='1.5*0.29'
++ pd='2*(1.5+0.29)' ps='2*(1.5+0.29)' nrd='0.14/1.5' nrs='0.14/1.5' sa=0 sb=0 sd=0 mult=1 m=1
+XCC zero out sky130_fd_pr__cap_mim_m3_1 W={cc} L={cc} MF=4 m=4
+XS3 zero pha out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* Membrane, top plates on VSUM and bottom plates on VMEM
+.subckt membrane vmem vsum vss
+XM vsum vmem sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=8 m=8
+.ends
+
+* Pelgrom terms of one input device and one mirror device, 12 and 8.2 mV um
+Vpair pair 0 {12/sqrt(w1*l1)}
+Vmirror mirror 0 {8.2/sqrt(w3*l3)}
+
+* Supplies shared by every copy but the PSRR copy
+Vdd vdd 0 {vdd}
+Vref ref 0 1.0
+
+* Open loop: LC servo, 1 pF load
+Iba vdd iba 1u
+xba vdd 0 iba pba bias
+Vina ina 0 dc 1.0 ac 1
+Lservo outa inna 1G
+Cservo inna ref 1
+Cloada outa 0 1p
+xa vdd 0 ina inna outa pba 0 miller_ota
+
+* Integrator loop at VMEM = 1.0 V (k = 0) and 2.0 V (k = 1), each with a voltage injection (v) and a
+* current injection (i) at the probe between the OTA output (x) and the rest of the loop (y). The
+* 1 GH inductor and its DC source give VSUM a DC path that is open at the crossover. The off
+* switches S1 and S2, the dummy (on while S1 is off) and 80 fF for the comparator's input load the loop.
+.subckt loop vdd vss ref x y vsum vlevel=0
+Ib vdd ib 1u
+xb vdd vss ib pb bias
+xo vdd vss ref vsum x pb vss miller_ota
+xm y vsum vss membrane
+Lhold y hold 1G
+Vhold hold vsum {vlevel}
+Ccomp y vss 80f
+XS1 y vss vsum vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 m=1
+XS2 vsum vss ref vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 m=1
+XSD vsum vdd vsum vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='1*0.29' as='1*0.29' pd='2*(1+0.29)'
++ ps='2*(1+0.29)' nrd='0.14/1' nrs='0.14/1' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+Vv0 y0v x0v dc 0 ac 1
+xv0 vdd 0 ref x0v y0v s0v loop vlevel=0
+Vi0 y0i x0i dc 0
+Ii0 0 x0i dc 0 ac 1
+xi0 vdd 0 ref x0i y0i s0i loop vlevel=0
+Vv1 y1v x1v dc 0 ac 1
+xv1 vdd 0 ref x1v y1v s1v loop vlevel=1
+Vi1 y1i x1i dc 0
+Ii1 0 x1i dc 0 ac 1
+xi1 vdd 0 ref x1i y1i s1i loop vlevel=1
+
+* Follower at VREF with ripple on its own supply, for PSRR, current and gate bias
+Vddp vddp 0 dc {vdd} ac 1
+Ibp vddp ibp 1u
+xbp vddp 0 ibp pbp bias
+Cloadp outp 0 1p
+xp vddp 0 ref outp outp pbp 0 miller_ota
+
+* Follower stepped from 1.0 V to 2.0 V and back, for slew
+Ibs vdd ibs 1u
+xbs vdd 0 ibs pbs bias
+Vins ins 0 pulse(1.0 2.0 20n 1n 1n 399n 1)
+Cloads outs 0 1p
+xs vdd 0 ins outs outs pbs 0 miller_ota
+
+* Reset at 200 nA. S1 holds the OTA as a follower at the operating point and opens at 10 ns, 2 uA
+* more lifts VMEM to about 2.0 V by 760 ns, phase A (S1, S2 and S3) runs from 760 to 790 ns and
+* phase B (S1 alone) to 860 ns. Gate edges take 2 ns, and each time is the middle of an edge.
+Ibr vdd ibr 1u
+xbr vdd 0 ibr pbr bias
+xr vdd 0 ref vsumr vmemr pbr pha miller_ota
+xmr vmemr vsumr 0 membrane
+Iinr vsumr 0 200n
+Iboost vsumr 0 pwl(0 0 9n 0 11n 2u 459n 2u 461n 0)
+XS1 vmemr s1 vsumr 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 m=1
+XS2 vsumr pha ref 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
++ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 m=1
+XSD vsumr s1b vsumr 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='1*0.29' as='1*0.29' pd='2*(1+0.29)'
++ ps='2*(1+0.29)' nrd='0.14/1' nrs='0.14/1' sa=0 sb=0 sd=0 mult=1 m=1
+Vs1 s1 0 pwl(0 {vdd} 9n {vdd} 11n 0 759n 0 761n {vdd} 859n {vdd} 861n 0)
+Vs1b s1b 0 pwl(0 0 9n 0 11n {vdd} 759n {vdd} 761n 0 859n 0 861n {vdd})
+Vpha pha 0 pwl(0 0 759n 0 761n {vdd} 789n {vdd} 791n 0)
+
+.option method=gear
+
+.control
+op
+
+* Current of the follower's OTA and bias cell, IBIAS included, and the second-stage gate bias
+let current_ua = -i(vddp) * 1e6
+print current_ua
+let gate_bias_mv = abs(v(xp.first) - 1.0) * 1000
+print gate_bias_mv
+
+* Offset sigma of the pair and its mirror load, the load referred to the input by gm3/gm1
+let gm_pair = @m.xp.xpa.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gm_mirror = @m.xp.xma.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let offset_mv = sqrt(2 * (v(pair)^2 + (v(mirror) * gm_mirror / gm_pair)^2))
+print offset_mv
+
+ac dec 50 1 1g
+
+* Open-loop gain at 1 Hz and unity-gain frequency at the first fall through 0 dB,
+* interpolated on the logarithmic grid; a gain that never falls through 0 dB reads 0 MHz
+let gain = vdb(outa)
+let gain_db = gain[0]
+print gain_db
+let last = length(gain) - 1
+let order = vector(last)
+let frequency_before = real(frequency[0, last - 1])
+let frequency_after = real(frequency[1, last])
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let ubw_mhz = found * frequency_before[k] * exp(part * ln(frequency_after[k] / frequency_before[k])) / 1e6
+print ubw_mhz
+
+* PSRR at 10 kHz
+let psrr_db = -vdb(outp)[200]
+print psrr_db
+
+* Loop gain from both injections, T = (Tv*Ti - 1)/(Tv + Ti + 2)
+let tv0 = -v(x0v) / v(y0v)
+let iy0 = -i(vi0)
+let ti0 = (1 - iy0) / iy0
+let loop0 = (tv0 * ti0 - 1) / (tv0 + ti0 + 2)
+let tv1 = -v(x1v) / v(y1v)
+let iy1 = -i(vi1)
+let ti1 = (1 - iy1) / iy1
+let loop1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
+
+* Phase margin at the first fall of each loop gain through 0 dB, 0 deg where it never falls through
+let gain = db(loop0)
+let phase = 180 / pi * cph(loop0)
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let phase_before = phase[0, last - 1]
+let phase_after = phase[1, last]
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let pm_low = found * (180 + phase_before[k] + (phase_after[k] - phase_before[k]) * part)
+let gain = db(loop1)
+let phase = 180 / pi * cph(loop1)
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let phase_before = phase[0, last - 1]
+let phase_after = phase[1, last]
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let pm_high = found * (180 + phase_before[k] + (phase_after[k] - phase_before[k]) * part)
+let pm_deg = (pm_low + pm_high - abs(pm_low - pm_high)) / 2
+print pm_deg
+
+tran 0.5n 900n 0 2n
+
+* Residue 20 ns after S1 opens at 860 ns, less the ramp at the slope that IIN gave from 600 to 740 ns
+let across = v(vmemr) - v(vsumr)
+meas tran ramp_start find across at=600n
+meas tran ramp_end find across at=740n
+meas tran residue_at find across at=880n
+let slope = (ramp_end - ramp_start) / 140n
+let residue_mv = abs(residue_at - slope * 20n) * 1000
+print residue_mv
+
+* Follower slew from 10 to 90% of the 1 V step, the slower of rise and fall
+meas tran rise_a when v(outs)=1.1 rise=1
+meas tran rise_b when v(outs)=1.9 rise=1
+meas tran fall_a when v(outs)=1.9 fall=1
+meas tran fall_b when v(outs)=1.1 fall=1
+let rise_time = rise_b - rise_a
+let fall_time = fall_b - fall_a
+let slew_vus = 1.6 / (rise_time + fall_time + abs(rise_time - fall_time)) / 1e6
+print slew_vus
+.endc
