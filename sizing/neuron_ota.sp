@@ -212,13 +212,65 @@ let slope = (ramp_end - ramp_start) / 140n
 let residue_mv = abs(residue_at - slope * 20n) * 1000
 print residue_mv
 
-* Follower slew from 10 to 90% of the 1 V step, the slower of rise and fall
-meas tran rise_a when v(outs)=1.1 rise=1
-meas tran rise_b when v(outs)=1.9 rise=1
-meas tran fall_a when v(outs)=1.9 fall=1
-meas tran fall_b when v(outs)=1.1 fall=1
-let rise_time = rise_b - rise_a
-let fall_time = fall_b - fall_a
-let slew_vus = 1.6 / (rise_time + fall_time + abs(rise_time - fall_time)) / 1e6
+* Follower slew from 10 to 90% of the 1 V step, the slower of rise and fall.
+* An edge that does not reach 90% within the 400 ns after its step is slower than 2 V/us, and it reads
+* 2 V/us times the share of the way from 1.0 V to 90% that it covered, so that slow points keep a slope.
+* A fall from an output that never rose to 1.9 V reads as the rise does.
+let out = v(outs)
+let last = length(out) - 1
+let order = vector(last)
+let time_before = time[0, last - 1]
+let time_after = time[1, last]
+let out_before = out[0, last - 1]
+let out_after = out[1, last]
+let rising = (time_before ge 20n) * (time_after le 420n)
+let falling = time_before ge 420n
+let flat = out_after eq out_before
+
+* First step of each edge that reaches a level, and the time it does, interpolated within the step
+let past_a = rising * (out_after ge 1.1)
+let past_b = rising * (out_after ge 1.9)
+let past_c = falling * (out_after le 1.9)
+let past_d = falling * (out_after le 1.1)
+let found_a = vecmax(past_a)
+let found_b = vecmax(past_b)
+let found_c = vecmax(past_c)
+let found_d = vecmax(past_d)
+let at_a = found_a * vecmin(past_a * order + (1 - past_a) * 1e9)
+let at_b = found_b * vecmin(past_b * order + (1 - past_b) * 1e9)
+let at_c = found_c * vecmin(past_c * order + (1 - past_c) * 1e9)
+let at_d = found_d * vecmin(past_d * order + (1 - past_d) * 1e9)
+let share_a = (1.1 - out_before[at_a]) / (out_after[at_a] - out_before[at_a] + flat[at_a])
+let share_b = (1.9 - out_before[at_b]) / (out_after[at_b] - out_before[at_b] + flat[at_b])
+let share_c = (1.9 - out_before[at_c]) / (out_after[at_c] - out_before[at_c] - flat[at_c])
+let share_d = (1.1 - out_before[at_d]) / (out_after[at_d] - out_before[at_d] - flat[at_d])
+let share_a = (share_a + abs(share_a)) / 2
+let share_b = (share_b + abs(share_b)) / 2
+let share_c = (share_c + abs(share_c)) / 2
+let share_d = (share_d + abs(share_d)) / 2
+let share_a = (share_a + 1 - abs(share_a - 1)) / 2
+let share_b = (share_b + 1 - abs(share_b - 1)) / 2
+let share_c = (share_c + 1 - abs(share_c - 1)) / 2
+let share_d = (share_d + 1 - abs(share_d - 1)) / 2
+let time_a = time_before[at_a] + (time_after[at_a] - time_before[at_a]) * share_a
+let time_b = time_before[at_b] + (time_after[at_b] - time_before[at_b]) * share_b
+let time_c = time_before[at_c] + (time_after[at_c] - time_before[at_c]) * share_c
+let time_d = time_before[at_d] + (time_after[at_d] - time_before[at_d]) * share_d
+
+* Share of the way to 90% covered by an edge that ends short of it
+let top = vecmax(rising * order)
+let started = out_after[top] ge 1.9
+let covered_rise = (out_after[top] - 1.0) / 0.9
+let covered_fall = (out_after[top] - out[last]) / 0.9
+let covered_rise = (covered_rise + abs(covered_rise)) / 2
+let covered_fall = (covered_fall + abs(covered_fall)) / 2
+let covered_rise = (covered_rise + 1 - abs(covered_rise - 1)) / 2
+let covered_fall = (covered_fall + 1 - abs(covered_fall - 1)) / 2
+let both_rise = found_a * found_b
+let both_fall = found_c * found_d
+let slew_rise = both_rise * 0.8 / (time_b - time_a + 1 - both_rise + (time_b le time_a)) / 1e6 + (1 - both_rise) * 2 * covered_rise
+let slew_fall = both_fall * 0.8 / (time_d - time_c + 1 - both_fall + (time_d le time_c)) / 1e6 + (1 - both_fall) * 2 * covered_fall
+let slew_fall = started * slew_fall + (1 - started) * slew_rise
+let slew_vus = (slew_rise + slew_fall - abs(slew_rise - slew_fall)) / 2
 print slew_vus
 .endc
