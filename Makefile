@@ -1,6 +1,6 @@
 VENV = .venv
 PYTHON = $(VENV)/bin/python
-CELLS = test_guard_ring test_current_mirror test_differential_pair test_mim_array
+CELLS = test_guard_ring test_current_mirror test_differential_pair test_mim_array miller_ota bias membrane
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Set up .venv only when the default interpreter is used

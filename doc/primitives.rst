@@ -3,7 +3,7 @@ Primitives
 
 Dhovel builds analog cells from four primitive families and the single MOS device beneath them. Every device is drawn by Magic's SKY130 generators (for example ``sky130::sky130_fd_pr__nfet_g5v0d10v5_draw``), run in batch with the PDK's magicrc, and cached in build/devices/ under a name that holds its parameters. Everything above the device is placed and wired in Python with klayout.db. Each primitive has an xschem symbol and schematic in xschem/, and a test cell that is signed off by ``signoff run signoff/primitives.toml``.
 
-Sizes are set in the test cell schematics only. ``make netlists`` writes each test cell's netlist with xschem into build/netlist/, and ``make layouts`` (``python -m dhovel.cells build/netlist build/gds``) reads the primitive instances, their nets and their parameters from those netlists before it draws anything.
+Sizes are set in the cell schematics only. ``make netlists`` writes the netlist of each test cell and of the neuron's bias, miller_ota and membrane cells with xschem into build/netlist/, and ``make layouts`` (``python -m dhovel.cells build/netlist build/gds``) reads the primitive instances, their nets and their parameters from the test cells' netlists before it draws anything.
 
 Devices
 -------

@@ -48,7 +48,7 @@ The sizing proof, `.venv/bin/python -m dhovel.sizer.proof`, runs the sizer and t
 
 | Folder | Contents |
 |---|---|
-| build/netlist/ | the xschem netlist of each test cell |
+| build/netlist/ | the xschem netlist of each test cell and of the neuron's bias, miller_ota and membrane cells |
 | build/devices/ | the device cache, with the GDS of each device drawn by Magic and a JSON file of its terminals, named by its parameters (nfet_w2_l0p5_nf1) |
 | build/gds/ | the layout of each test cell |
 | build/signoff/NAME/ | the output of `signoff run signoff/NAME.toml`, emptied at the start of each run |
@@ -93,7 +93,7 @@ CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, a
 | Folder | Contents |
 |---|---|
 | dhovel/ | the Python package: kit facts, the Magic device drawer, the primitives, the test cell generator, the netlist reader and the sizer (dhovel/sizer/) |
-| xschem/ | schematics and symbols of every primitive and test cell, and the netlist script |
+| xschem/ | schematics and symbols of every primitive, test cell and neuron cell, and the netlist script |
 | benches/ | ngspice testbenches for sign-off |
 | signoff/ | the configuration, the locked limits files and the pending list |
 | doc/ | the primitives guide, the sizer guide and the design review table |
