@@ -55,7 +55,7 @@ A problem is a TOML file, sizing/NAME.toml, beside a template deck. sizing/mille
      - one table for each parameter, with name, type, min, max and bias, and optionally unit and about
    * - figure
      - yes
-     - one table for each figure, with name, sense and bound, and optionally unit and about
+     - one table for each figure, with name, sense and bound (or neither, for a reported figure), and optionally unit and about
 
 A parameter's type is one of current, voltage, width, length, resistor and capacitor, and bias = true marks a bias-type parameter (the bias current and the sizes of the bias circuit, which in miller_ota include the tail and second-stage load that mirror the bias diode). The type and the bias flag together decide how the update groups the parameters, and the bias flag alone decides how it weights them. Widths and lengths are in um, as the kit's thick-oxide models read them. Because every Dhovel cell uses only the two thick-oxide transistors and the MIM capacitor, a resistor is the length in um of a triode transistor and a capacitor is the side in um of a square cap_mim_m3_1. The ranges must lie inside the kit's model bins.
 
@@ -75,7 +75,9 @@ A parameter's type is one of current, voltage, width, length, resistor and capac
 
 A figure's sense is min (the figure must be at least its bound) or max (at most its bound). The bound must not be zero, because shortfalls are divided by it. Parameter and figure names are lower case, and a parameter must not take the name of an ngspice function (ln is the natural logarithm, for example) or vdd, which the sizer sets from the corner.
 
-A problem file that cannot be run is refused before anything is simulated, with a message that names the parameter, figure or key at fault. This covers a missing or unknown key, a range outside the model bins, a bound without a sense, a corner that the limits file does not define, and a template that lacks a parameter's .param or a figure's print line or holds a line that the sizer cannot run (see Writing a template). A parameter, figure or corner is named by its name (parameter lg: unknown key 'step'), and by its position in the file only when it has no usable name (parameter 4 when the fourth parameter's name is missing or not lower case).
+A figure with neither sense nor bound is a reported figure, which is printed but not sized for. Like any other figure, it is read from the template and checked when the problem is read, and a point that lacks it is voided, but it never enters the distance, the ratio r of the bias-aware weights or the gradient. sizing/neuron_ota.toml reports the unity-gain frequency (ubw_mhz) and the slew rate (slew_vus) of the OTA in this way, after its scored figures. A figure with only one of sense and bound is refused, and a problem must have at least one scored figure. A reported figure has no worse side, so a point's figures hold its value at the first of the problem's corners. The final report marks it "(reported)".
+
+A problem file that cannot be run is refused before anything is simulated, with a message that names the parameter, figure or key at fault. This covers a missing or unknown key, a range outside the model bins, a sense without a bound or a bound without a sense, a corner that the limits file does not define, and a template that lacks a parameter's .param or a figure's print line or holds a line that the sizer cannot run (see Writing a template). A parameter, figure or corner is named by its name (parameter lg: unknown key 'step'), and by its position in the file only when it has no usable name (parameter 4 when the fourth parameter's name is missing or not lower case).
 
 Note that a figure that depends only on device areas, such as an offset sigma from the Pelgrom coefficients, should be held by the parameter ranges rather than written as a figure. Below r = a (see Bias-aware weights) the update moves only bias-type parameters, so a figure that no bias-type parameter can move would hold a unit still until it is replaced. The input pair of miller_ota is held to 8 um2 or more in this way, by w1 from 8 um and l1 from 1 um.
 
@@ -250,7 +252,7 @@ With --point the sizer simulates a single point at every corner of the problem a
    slew_vus  >= 15 V/us  30.67   30.67
    sizer: distance 0.9267
 
-The table has one column for each of the problem's corners, in its order, and the worst over them, from which the distance is taken. A point is refused with status 2, before anything is simulated, when a name is not a parameter, a value is not a number, a value (or the default of a parameter not given) lies outside the parameter's min to max range, or a default that is needed is not a number. The message names the parameter (sizer: --point: parameter ibias: 3e-05 A lies outside its range, 5e-07 to 2e-05 A). The sizer exits 0 when the point has figures at every corner. When some corner has none, that column and the worst read none, the reason for each such corner is printed, and the sizer exits with 3. Ctrl-C during --point exits with 130, as for a run.
+The table has one column for each of the problem's corners, in its order, and the worst over them, from which the distance is taken. A reported figure reads reported in the bound column, and its worst column gives the range over the corners (4.616 to 5.561), or the one value when the corners agree. A point is refused with status 2, before anything is simulated, when a name is not a parameter, a value is not a number, a value (or the default of a parameter not given) lies outside the parameter's min to max range, or a default that is needed is not a number. The message names the parameter (sizer: --point: parameter ibias: 3e-05 A lies outside its range, 5e-07 to 2e-05 A). The sizer exits 0 when the point has figures at every corner. When some corner has none, that column and the worst read none, the reason for each such corner is printed, and the sizer exits with 3. Ctrl-C during --point exits with 130, as for a run.
 
 Progress lines
 --------------

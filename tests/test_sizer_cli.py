@@ -9,7 +9,9 @@ import sys
 import threading
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from dhovel.sizer import __main__ as cli
@@ -260,6 +262,37 @@ def test_point_expression_default(fake, tmp_path, capsys):
     status, out, err = run_cli([path, "--point", "wn=2", "--run-dir", tmp_path / "run"], capsys)
     assert status == 0, err
     assert fake.points[0] == ("tt", {"wn": 2.0, "lg": 1.0})
+
+
+def toy_reported(folder):
+    """toy.toml with a reported figure idd_ma, which its copied template prints."""
+    path = toy_copy(folder, ".param wn=2 lg=1")
+    template = folder / "toy.sp"
+    lines = "print idd_ua\nlet idd_ma = idd_ua/1000\nprint idd_ma"
+    template.write_text(template.read_text().replace("print idd_ua", lines))
+    path.write_text(path.read_text() + '\n[[figure]]\nname = "idd_ma"\nunit = "mA"\n')
+    return path
+
+
+def test_point_prints_a_reported_figure(monkeypatch, tmp_path, capsys):
+    backend = Backend(lambda corner, values: {**toy_current(corner, values),
+                                              "idd_ma": toy_current(corner, values)["idd_ua"] / 1000})
+    monkeypatch.setattr(engine, "LocalBackend", lambda *arguments: backend)
+    status, out, err = run_cli([toy_reported(tmp_path), "--point", "wn=4", "--run-dir", tmp_path / "run"], capsys)
+    print(out, err)
+    assert status == 0, err
+    assert table(out)[1:] == [["idd_ua", ">=", "10", "80", "48", "120", "48"],
+                              ["idd_ma", "reported", "0.08", "0.048", "0.12", "0.048", "to", "0.12"]]
+    assert out.splitlines()[-1] == "sizer: distance 0"
+
+
+def test_report_marks_a_reported_figure(tmp_path, capsys):
+    sizing = problem.load(toy_reported(tmp_path))
+    result = hybrid.Result(np.array([0.5, 0.5]), {"idd_ua": 12.0, "idd_ma": 0.012}, 0.0, 2, 10)
+    cli.report(sizing, result, SimpleNamespace(simulations=10, failures=0))
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[-2:] == ["  idd_ua = 12 (bound >= 10)", "  idd_ma = 0.012 mA (reported)"]
 
 
 def test_point_without_figures_at_a_corner(monkeypatch, tmp_path, capsys):

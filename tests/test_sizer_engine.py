@@ -1,5 +1,6 @@
 # Sizer evaluation engine tests
 
+import dataclasses
 import os
 import re
 import shutil
@@ -14,7 +15,7 @@ import pytest
 from dhovel import kit
 from dhovel.sizer import engine, problem
 from dhovel.sizer.engine import EngineError, Task
-from dhovel.sizer.problem import Corner
+from dhovel.sizer.problem import Corner, Figure
 from sizer_fakes import Backend
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,6 +118,15 @@ def test_parse_figure_without_value():
 def test_parse_figure_missing():
     figures, reasons, after = engine.parse(output(block(0, idd=None), block(1)), task(2), 0)
     assert figures[0] is None and "idd_ua missing" in reasons[0] and figures[1] is not None
+
+
+def test_point_without_a_reported_figure_is_voided(toy):
+    reported = dataclasses.replace(toy, figures=[Figure("gain_db"), *toy.figures])
+    job = engine.tasks(reported, toy.corners[0], [{"wn": 2.0, "lg": 1.0}], [0], 1)[0]
+    assert job.figures == ("gain_db", "idd_ua")
+    figures, reasons, _ = engine.parse(output(block(0, gain=None)), job, 0)
+    print(reasons)
+    assert figures[0] is None and "gain_db missing" in reasons[0]
 
 
 @pytest.mark.parametrize("number", ["1.2.3", "6l.5", "nan", "inf", "-inf", "1e999", "$&gain_db", "61.5 62.5"])

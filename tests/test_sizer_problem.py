@@ -207,7 +207,34 @@ def test_min_not_below_max(tmp_path, low, high):
 # Figures
 
 def test_bound_without_sense(tmp_path):
-    refused(tmp_path, entry("figure", "gain_db", sense=None), "figure gain_db", "missing key 'sense'")
+    refused(tmp_path, entry("figure", "gain_db", sense=None), "figure gain_db", "missing key 'sense'",
+            "a reported figure has neither")
+
+
+def test_sense_without_bound(tmp_path):
+    refused(tmp_path, entry("figure", "idd_ua", bound=None), "figure idd_ua", "missing key 'bound'",
+            "a reported figure has neither")
+
+
+def test_reported_figure_loads_and_is_carried(tmp_path):
+    loaded = problem.load(write(tmp_path, entry("figure", "idd_ua", sense=None, bound=None)))
+    print("scored:", [figure.name for figure in loaded.scored])
+    assert [figure.reported for figure in loaded.figures] == [False, True]
+    assert loaded.figures[1] == Figure("idd_ua", unit="uA")
+    corners = [{"gain_db": 65.0, "idd_ua": 12.0}, {"gain_db": 61.0, "idd_ua": 18.0}]
+    assert loaded.worst(corners) == {"gain_db": 61.0, "idd_ua": 12.0}
+
+
+def test_only_reported_figures_refused(tmp_path):
+    data = entry("figure", "idd_ua", sense=None, bound=None)
+    data["figure"] = data["figure"][1:]
+    refused(tmp_path, data, "'figure'", "at least one figure with a sense and a bound")
+
+
+def test_reported_figure_without_print_line(tmp_path):
+    data = copy.deepcopy(BASE)
+    data["figure"].append({"name": "vout_v", "unit": "V"})
+    refused(tmp_path, data, "figure vout_v", "base.sp", "print vout_v")
 
 
 @pytest.mark.parametrize("sense", ["at least", "MIN", "minimum"])
@@ -441,6 +468,31 @@ def test_worst_none_at_one_corner(two_figures, position):
 def test_distance_and_ratio_of_none(two_figures):
     assert two_figures.distance(None) == math.inf
     assert two_figures.ratio(None) == -math.inf
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["reported_first", "reported_last"])
+@pytest.mark.parametrize("value", [-1e12, 0.0, 1e12])
+def test_reported_figure_changes_no_distance_or_ratio(tmp_path, first, value):
+    alone = copy.deepcopy(BASE)
+    alone["figure"] = alone["figure"][:1]
+    both = copy.deepcopy(BASE)
+    both["figure"][1] = {"name": "idd_ua", "unit": "uA"}
+    if first:
+        both["figure"].reverse()
+    without = problem.load(write(tmp_path, alone, "alone.toml"))
+    with_reported = problem.load(write(tmp_path, both, "both.toml"))
+    figures = {"gain_db": 54.0, "idd_ua": value}
+    print("order:", [figure.name for figure in with_reported.figures], "distance", with_reported.distance(figures))
+    assert with_reported.distance(figures) == without.distance({"gain_db": 54.0}) == pytest.approx(0.1)
+    assert with_reported.ratio(figures) == without.ratio({"gain_db": 54.0}) == pytest.approx(0.9)
+
+
+def test_reported_figure_has_no_shortfall_or_ratio():
+    figure = Figure("ubw_mhz", unit="MHz")
+    with pytest.raises(ValueError, match="ubw_mhz"):
+        figure.shortfall(1.0)
+    with pytest.raises(ValueError, match="ubw_mhz"):
+        figure.ratio(1.0)
 
 
 def test_distance_sums_shortfalls(two_figures):

@@ -106,6 +106,16 @@ def test_reached_refuses_garbled_figures():
         proof.reached(sizing, garbled)
 
 
+def test_reached_ignores_a_reported_figure():
+    sizing = miller()
+    sizing.figures.append(problem.Figure("noise_uv", unit="uV"))
+    figures = dict(passing(), noise_uv=-1e12)
+    assert proof.reached(sizing, figures) is True
+    del figures["noise_uv"]
+    with pytest.raises(ValueError, match="noise_uv missing"):
+        proof.reached(sizing, figures)
+
+
 # Count over starts that reach and miss
 
 def test_count_over_mixed_starts():

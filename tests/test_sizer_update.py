@@ -531,6 +531,35 @@ def test_tolerance_counts_iterations_without_strict_improvement():
     assert unit.state == "finish" and unit.best_distance == 0
 
 
+# Reported figures
+
+@pytest.mark.parametrize("settings", [Settings(), Settings(**FIRST)], ids=["mended", "first"])
+def test_reported_figure_changes_no_step(settings):
+    parameters = [Parameter("a", "current", 1e-6, 1e-4, True), Parameter("c", "width", 1.0, 100.0, False)]
+    scored = [Figure("slew", "min", 15.0), Figure("power", "max", 0.1)]
+    reported = Figure("ubw", unit="MHz")
+    evaluator = Fake(lambda point: {"slew": 10 + 4 * point[0] + 8 * point[1], "power": 0.08 + 0.04 * point[0],
+                                    "ubw": -1e9 * (1 + 3 * point[0] - 7 * point[1])})
+    moves = []
+    for figures in (scored, scored + [reported], [reported] + scored):
+        problem = make(parameters, figures)
+        unit = Unit(np.array([0.55, 0.3]))
+        observe(unit, evaluator.function(unit.point), problem, 5)
+        seen = []
+        update([unit], evaluator, problem, settings, probed=lambda *probe: seen.append(probe[2]))
+        moves.append((unit.distance, seen, unit.point.tolist()))
+        print(f"  {[figure.name for figure in figures]}: distance {unit.distance:.4g}, "
+              f"point {np.round(unit.point, 6).tolist()}")
+    assert moves[0][2] != [0.55, 0.3]
+    assert moves[1] == moves[0] and moves[2] == moves[0]
+
+
+def test_missing_reported_figure_is_refused():
+    problem = make([Parameter("a", "current", 1e-6, 1e-4, True)], [Figure("gain", "min", 1.0), Figure("ubw")])
+    with pytest.raises(ValueError, match="ubw missing"):
+        score(problem, {"gain": 2.0})
+
+
 # Mends of design review Q1 to Q5, each case run by the mended update and by the first reading
 
 def descend(problem, evaluator, start, settings, updates):

@@ -211,9 +211,14 @@ def simulate_point(sizing, evaluator, values, given):
     # print the figure, its bound, one column per corner and the worst
     rows = [["figure", "bound"] + [corner.name for corner in sizing.corners] + ["worst"]]
     for figure in sizing.figures:
-        bound = f"{'>=' if figure.sense == 'min' else '<='} {figure.bound:g} {figure.unit}".rstrip()
         cells = ["none" if figures is None else f"{figures[figure.name]:.4g}" for figures in per_corner]
-        rows.append([figure.name, bound] + cells + ["none" if worst is None else f"{worst[figure.name]:.4g}"])
+        if worst is None:
+            last = "none"
+        elif figure.reported:
+            last = spread([figures[figure.name] for figures in per_corner])
+        else:
+            last = f"{worst[figure.name]:.4g}"
+        rows.append([figure.name, bound_text(figure)] + cells + [last])
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     for row in rows:
         print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
@@ -224,6 +229,18 @@ def simulate_point(sizing, evaluator, values, given):
         return 3
     print(f"sizer: distance {sizing.distance(worst):.4g}")
     return 0
+
+
+def bound_text(figure):
+    if figure.reported:
+        return "reported"
+    return f"{'>=' if figure.sense == 'min' else '<='} {figure.bound:g} {figure.unit}".rstrip()
+
+
+def spread(values):
+    """Range of a reported figure over the corners, or its one value when they agree."""
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def interrupted(sizing, result):
@@ -244,8 +261,10 @@ def report(sizing, result, evaluator):
         print(f"  {parameter.name} = {values[parameter.name]:.4g} {parameter.unit}".rstrip())
     for figure in sizing.figures:
         value = result.figures[figure.name]
-        bound = ">=" if figure.sense == "min" else "<="
-        print(f"  {figure.name} = {value:.4g} (bound {bound} {figure.bound:g} {figure.unit})".rstrip())
+        if figure.reported:
+            print(f"  {figure.name} = {value:.4g} {figure.unit}".rstrip() + " (reported)")
+            continue
+        print(f"  {figure.name} = {value:.4g} (bound {bound_text(figure)})")
 
 
 if __name__ == "__main__":

@@ -71,18 +71,27 @@ class Parameter:
 
 @dataclass(frozen=True)
 class Figure:
+    """A figure scored against its sense and bound, or a reported one with neither."""
     name: str
-    sense: str
-    bound: float
+    sense: str | None = None
+    bound: float | None = None
     unit: str = ""
+
+    @property
+    def reported(self):
+        return self.sense is None
 
     def shortfall(self, value):
         """Normalized shortfall, zero when the bound is met."""
+        if self.reported:
+            raise ValueError(f"figure {self.name}: a reported figure has no shortfall")
         gap = self.bound - value if self.sense == "min" else value - self.bound
         return max(gap, 0.0) / abs(self.bound)
 
     def ratio(self, value):
         """Value over bound, inverted for an upper bound, so 1 or more meets it."""
+        if self.reported:
+            raise ValueError(f"figure {self.name}: a reported figure has no ratio")
         if self.bound < 0:
             return 1.0 - self.shortfall(value)
         if self.sense == "min":
@@ -119,6 +128,11 @@ class Problem:
     def size(self):
         return len(self.parameters)
 
+    @property
+    def scored(self):
+        """Figures with a sense and a bound, the only ones that enter a distance or a ratio."""
+        return [figure for figure in self.figures if not figure.reported]
+
     def values(self, point):
         """Parameter values of a normalized point, by name."""
         return {parameter.name: parameter.value(u) for parameter, u in zip(self.parameters, point)}
@@ -146,21 +160,27 @@ class Problem:
         """Sum of normalized shortfalls; a point without figures is infinitely far."""
         if figures is None:
             return math.inf
-        return sum(figure.shortfall(figures[figure.name]) for figure in self.figures)
+        return sum(figure.shortfall(figures[figure.name]) for figure in self.scored)
 
     def ratio(self, figures):
         """Worst ratio of a figure to its bound."""
         if figures is None:
             return -math.inf
-        return min(figure.ratio(figures[figure.name]) for figure in self.figures)
+        return min(figure.ratio(figures[figure.name]) for figure in self.scored)
 
     def worst(self, by_corner):
-        """Each figure's worst value over the corners, or None when any corner has none."""
+        """Each figure's worst value over the corners, or None when any corner has none.
+
+        A reported figure has no worse side, so it keeps its value at the first corner.
+        """
         if any(figures is None for figures in by_corner):
             return None
         worst = {}
         for figure in self.figures:
             values = [figures[figure.name] for figures in by_corner]
+            if figure.reported:
+                worst[figure.name] = values[0]
+                continue
             best = values[0]
             for value in values[1:]:
                 best = figure.worse(best, value)
@@ -253,14 +273,23 @@ def _figure(table, index, seen):
     _known(table, FIGURE_KEYS, where)
     _required(table, ("name",), where)
     name = _name(table, where, seen, "figure", index)
-    _required(table, ("bound", "sense"), where)
+    unit = str(table.get("unit", ""))
+
+    # read a figure with neither sense nor bound as reported
+    present = [key for key in ("sense", "bound") if key in table]
+    if not present:
+        return Figure(name, unit=unit)
+    if len(present) == 1:
+        missing = "bound" if present[0] == "sense" else "sense"
+        raise ProblemError(f"{where}: missing key '{missing}' beside key '{present[0]}', "
+                           f"and a reported figure has neither")
     sense = table["sense"]
     if sense not in SENSES:
         raise ProblemError(f"{where}: key 'sense' = {sense!r} must be 'min' (at least) or 'max' (at most)")
     bound = _number(table, "bound", where)
     if bound == 0:
         raise ProblemError(f"{where}: key 'bound' must not be zero, because shortfalls are divided by it")
-    return Figure(name, sense, bound, str(table.get("unit", "")))
+    return Figure(name, sense, bound, unit)
 
 
 def _corners(data, path):
@@ -373,6 +402,9 @@ def load(path):
     parameters = [_parameter(table, index, seen) for index, table in enumerate(data["parameter"])]
     named = {}
     figures = [_figure(table, index, named) for index, table in enumerate(data["figure"])]
+    if all(figure.reported for figure in figures):
+        raise ProblemError("problem: key 'figure' needs at least one figure with a sense and a bound, "
+                           "because reported figures are not sized for")
     corners = _corners(data, path)
     _check_template(template, parameters, figures)
     return Problem(name, path, template, parameters, figures, corners)

@@ -76,7 +76,7 @@ def reached(problem, figures):
         value = figures[figure.name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"figures: {figure.name} = {value!r} is not a finite number")
-        if figure.shortfall(value) > 0:
+        if not figure.reported and figure.shortfall(value) > 0:
             return False
     return True
 

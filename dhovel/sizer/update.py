@@ -98,7 +98,7 @@ def working(problem, figures, shortfall):
     distance = score(problem, figures)
     if shortfall == "linear" or not math.isfinite(distance):
         return distance
-    total = sum(math.log1p(figure.shortfall(figures[figure.name])) for figure in problem.figures)
+    total = sum(math.log1p(figure.shortfall(figures[figure.name])) for figure in problem.scored)
     return total if math.isfinite(total) else math.inf
 
 
