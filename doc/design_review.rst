@@ -30,7 +30,7 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
    * - R4
      - With one switch across the membrane, VSUM is still near 1.75 V when a 30 ns pulse ends, because the OTA slews at only 4 uA / 0.5 pF = 8 V/us. Returning VSUM to VREF moves 50 to 80 fF times 0.75 V through the membrane, which is 4 to 8% of C*Vth, and rate_error misses 5% at every input current.
      - Blocks rate_error.
-     - Two reset switches with their sources at VREF, one across the membrane and one from VSUM to VREF, are driven by a two-phase pulse. The OTA settles as a follower before the membrane is released. Residual charge has its own 0.5% line in the rate budget.
+     - Two reset switches with their sources at VREF, one across the membrane and one from VSUM to VREF, are driven by a two-phase pulse. The OTA settles as a follower before the membrane is released. The charge that the reset leaves on the membrane and on the summing node has its own line of 0.3% in the rate budget, beside 0.5% for the OTA's tracking error Cc*IIN/(C*gm1) and 0.5% for charge injection, and the own row reset_residue holds the voltage left across the membrane within 3 mV at every corner.
      - Open: neuron_rate at tt, ss_hot and ff_cold, and a reset transient at each of these corners that prints VMEM and VSUM at release.
    * - R5
      - A 1 x 0.5 um nfet_g5v0d10v5 switch with its gate at 3.0 V, at ss and 125 C, has 6.7 kOhm with its source at 1.0 V, 37 kOhm at 1.7 V and 360 kOhm at 1.9 V. A single switch whose source rides up with VSUM stalls and leaves 276 mV on the membrane at ss_hot, and the rate is about 23% high.
@@ -40,7 +40,7 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
    * - R6
      - The offset budget gave 3 mV each to the OTA and the comparator, 4.24 mV in quadrature and above the 3.5 mV aim. At a true 4.24 mV, a 40-sample estimate exceeds 5 mV on about 5% of draws. The NMOS load of the OTA adds about 1.4 mV referred to the input.
      - Degrades threshold_sigma.
-     - Each block gets 2.5 mV with its load devices referred to the input.
+     - The OTA and the comparator each get 2.5 mV with their load devices referred to the input, 3.5 mV in quadrature. A PMOS pair of 64 um2 devices gives 2.1 mV before its load and about 2.6 mV with it, so each input device of the OTA is at least 100 um2.
      - Partly: the row pair_offset_sigma holds the 64 um2 PMOS pair of test_differential_pair, alone and without its load, to at most 2.7 mV over 40 mismatch samples against a Pelgrom figure of 2.12 mV. It reads 1.81 mV in ``signoff run signoff/primitives.toml``. Open: neuron_threshold with 40 samples, and each block's offset with its load devices.
    * - R7
      - A gradient step was taken only when the distance improved by more than delta, the reverse of line 1 of Algorithm 1. A unit locked at 0.050 that improves to 0.046 with delta = 0.01 keeps stepping back and stops after theta iterations just short of the specification.
@@ -98,9 +98,9 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - The proof plots against simulations as well as iterations and compares the methods at equal simulations.
      - runs/sizer_proof/before_seed1.md and before_seed1.png (the first proof), and runs/sizer_proof/mended_seed1.md and mended_seed1.png (after the mends of Q1 to Q5), with the best gain against iteration and against simulations, the best gain of each sizer at the simulations where DE and PSO end, and the full specification at the hybrid's simulation budget. runs/sizer_proof_figure4_150db.md repeats Figure 4 on a target that no sizer reaches.
    * - B1
-     - Found by the guard_ring_switch testbench of the primitives. The drain junction of a 2 um / 0.5 um reset switch leaks about 12 pA at 125 C with 2.0 V across it. Both switches put a junction on the summing node, so about 24 pA is taken from a 2 nA input, 1.2% of the rate, and the rate budget has no line for it.
+     - Found by the guard_ring_switch testbench of the primitives. The drain junction of a 2 um / 0.5 um reset switch leaks about 12 pA at 125 C with 2.0 V across it. Switches S1 and S2, the dummy switch and the leak transistor each put a junction on the summing node, so about 13 pA each, 52 pA in all, is taken from a 2 nA input, 2.6% of the rate, and the rate budget had no line for it.
      - Degrades rate_error at ss_hot and 2 nA.
-     - Count junction leakage on VSUM as a line of the rate budget, and keep the switch drains small.
+     - The rate budget at 2 nA counts the junction leakage of the four devices on VSUM (2.6%) beside charge injection (0.5%), and the switch drains are kept small.
      - Partly: the row switch_leakage of signoff/primitives.toml holds the switch's leakage to at most 20 pA at every corner (12.1 pA at ss_hot). Open in signoff/pending as lif_neuron:spec:rate_error: neuron_rate at ss_hot and 2 nA.
    * - P1
      - The README's first command, ``make``, passed on a fresh clone with an empty HOME, but ``make test`` stopped with "No module named pytest", because the Makefile's default python3 had klayout and numpy and no pytest. CI hid it by making its own virtual environment.

@@ -62,15 +62,17 @@ Cloada outa 0 1p
 xa vdd 0 ina inna outa pba 0 miller_ota
 
 * Integrator loop at VMEM = 1.0 V (k = 0) and 2.0 V (k = 1), each with a voltage injection (v) and a
-* current injection (i) at the probe between the OTA output (x) and the rest of the loop (y). The
-* 1 GH inductor and its DC source give VSUM a DC path that is open at the crossover. The off
-* switches S1 and S2, the dummy (on while S1 is off) and 80 fF for the comparator's input load the loop.
+* current injection (i) at the probe between the OTA output (x) and the rest of the loop (y). A 1 GOhm
+* resistor and its DC source give VSUM a DC path that is open at the crossover. The signoff bench uses
+* a 1 GH inductor there, but a railed point with that inductor stops the transient of the whole deck at
+* its first timepoint, and the two agree above a few kHz. The off switches S1 and S2, the dummy (on
+* while S1 is off) and 80 fF for the comparator's input load the loop.
 .subckt loop vdd vss ref x y vsum vlevel=0
 Ib vdd ib 1u
 xb vdd vss ib pb bias
 xo vdd vss ref vsum x pb vss miller_ota
 xm y vsum vss membrane
-Lhold y hold 1G
+Rhold y hold 1G
 Vhold hold vsum {vlevel}
 Ccomp y vss 80f
 XS1 y vss vsum vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
@@ -141,67 +143,9 @@ let gm_mirror = @m.xp.xma.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let offset_mv = sqrt(2 * (v(pair)^2 + (v(mirror) * gm_mirror / gm_pair)^2))
 print offset_mv
 
-ac dec 50 1 1g
-
-* Open-loop gain at 1 Hz and unity-gain frequency at the first fall through 0 dB,
-* interpolated on the logarithmic grid; a gain that never falls through 0 dB reads 0 MHz
-let gain = vdb(outa)
-let gain_db = gain[0]
-print gain_db
-let last = length(gain) - 1
-let order = vector(last)
-let frequency_before = real(frequency[0, last - 1])
-let frequency_after = real(frequency[1, last])
-let gain_before = gain[0, last - 1]
-let gain_after = gain[1, last]
-let down = (gain_before gt 0) * (gain_after le 0)
-let found = vecmax(down)
-let k = found * vecmin(down * order + (1 - down) * 1e9)
-let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
-let ubw_mhz = found * frequency_before[k] * exp(part * ln(frequency_after[k] / frequency_before[k])) / 1e6
-print ubw_mhz
-
-* PSRR at 10 kHz
-let psrr_db = -vdb(outp)[200]
-print psrr_db
-
-* Loop gain from both injections, T = (Tv*Ti - 1)/(Tv + Ti + 2)
-let tv0 = -v(x0v) / v(y0v)
-let iy0 = -i(vi0)
-let ti0 = (1 - iy0) / iy0
-let loop0 = (tv0 * ti0 - 1) / (tv0 + ti0 + 2)
-let tv1 = -v(x1v) / v(y1v)
-let iy1 = -i(vi1)
-let ti1 = (1 - iy1) / iy1
-let loop1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-
-* Phase margin at the first fall of each loop gain through 0 dB, 0 deg where it never falls through
-let gain = db(loop0)
-let phase = 180 / pi * cph(loop0)
-let gain_before = gain[0, last - 1]
-let gain_after = gain[1, last]
-let phase_before = phase[0, last - 1]
-let phase_after = phase[1, last]
-let down = (gain_before gt 0) * (gain_after le 0)
-let found = vecmax(down)
-let k = found * vecmin(down * order + (1 - down) * 1e9)
-let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
-let pm_low = found * (180 + phase_before[k] + (phase_after[k] - phase_before[k]) * part)
-let gain = db(loop1)
-let phase = 180 / pi * cph(loop1)
-let gain_before = gain[0, last - 1]
-let gain_after = gain[1, last]
-let phase_before = phase[0, last - 1]
-let phase_after = phase[1, last]
-let down = (gain_before gt 0) * (gain_after le 0)
-let found = vecmax(down)
-let k = found * vecmin(down * order + (1 - down) * 1e9)
-let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
-let pm_high = found * (180 + phase_before[k] + (phase_after[k] - phase_before[k]) * part)
-let pm_deg = (pm_low + pm_high - abs(pm_low - pm_high)) / 2
-print pm_deg
-
-tran 0.5n 900n 0 2n
+* Transient first, because a transient that follows the AC analysis after alterparam and reset can fail
+* at its initial timepoint
+tran 0.1n 900n 0 2n
 
 * Residue 20 ns after S1 opens at 860 ns, less the ramp at the slope that IIN gave from 600 to 740 ns
 let across = v(vmemr) - v(vsumr)
@@ -273,4 +217,64 @@ let slew_fall = both_fall * 0.8 / (time_d - time_c + 1 - both_fall + (time_d le 
 let slew_fall = started * slew_fall + (1 - started) * slew_rise
 let slew_vus = (slew_rise + slew_fall - abs(slew_rise - slew_fall)) / 2
 print slew_vus
+
+ac dec 50 1 1g
+
+* Open-loop gain at 1 Hz and unity-gain frequency at the first fall through 0 dB,
+* interpolated on the logarithmic grid; a gain that never falls through 0 dB reads 0 MHz
+let gain = vdb(outa)
+let gain_db = gain[0]
+print gain_db
+let last = length(gain) - 1
+let order = vector(last)
+let frequency_before = real(frequency[0, last - 1])
+let frequency_after = real(frequency[1, last])
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let ubw_mhz = found * frequency_before[k] * exp(part * ln(frequency_after[k] / frequency_before[k])) / 1e6
+print ubw_mhz
+
+* PSRR at 10 kHz
+let psrr_db = -vdb(outp)[200]
+print psrr_db
+
+* Loop gain from both injections, T = (Tv*Ti - 1)/(Tv + Ti + 2)
+let tv0 = -v(x0v) / v(y0v)
+let iy0 = -i(vi0)
+let ti0 = (1 - iy0) / iy0
+let loop0 = (tv0 * ti0 - 1) / (tv0 + ti0 + 2)
+let tv1 = -v(x1v) / v(y1v)
+let iy1 = -i(vi1)
+let ti1 = (1 - iy1) / iy1
+let loop1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
+
+* Phase margin at the first fall of each loop gain through 0 dB, 0 deg where it never falls through
+let gain = db(loop0)
+let phase = 180 / pi * cph(loop0)
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let phase_before = phase[0, last - 1]
+let phase_after = phase[1, last]
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let pm_low = found * (180 + phase_before[k] + (phase_after[k] - phase_before[k]) * part)
+let gain = db(loop1)
+let phase = 180 / pi * cph(loop1)
+let gain_before = gain[0, last - 1]
+let gain_after = gain[1, last]
+let phase_before = phase[0, last - 1]
+let phase_after = phase[1, last]
+let down = (gain_before gt 0) * (gain_after le 0)
+let found = vecmax(down)
+let k = found * vecmin(down * order + (1 - down) * 1e9)
+let part = gain_before[k] / (gain_before[k] - gain_after[k] + 1 - found)
+let pm_high = found * (180 + phase_before[k] + (phase_after[k] - phase_before[k]) * part)
+let pm_deg = (pm_low + pm_high - abs(pm_low - pm_high)) / 2
+print pm_deg
 .endc

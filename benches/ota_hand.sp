@@ -1,0 +1,70 @@
+Neuron OTA operating point against its hand calculations, LC servo and 1 pF load
+
+Vdd vdd 0 {vdd}
+Vref ref 0 1.0
+
+* open loop, input driven
+Ibias vdd ibias 1u
+xbias vdd 0 ibias pbias bias
+Vin inp 0 dc 1.0 ac 1
+Lservo out inn 1G
+Cservo inn ref 1
+Cload out 0 1p
+xdut vdd 0 inp inn out pbias 0 miller_ota
+
+* open loop, current driven into the output
+Ibias2 vdd ibias2 1u
+xbias2 vdd 0 ibias2 pbias2 bias
+Lservo2 out2 inn2 1G
+Cservo2 inn2 ref 1
+Cload2 out2 0 1p
+Iout 0 out2 dc 0 ac 1
+xdut2 vdd 0 ref inn2 out2 pbias2 0 miller_ota
+
+.control
+op
+
+* small-signal parameters in the hand formulas, each summed over its device's fingers
+let gm1 = @m.xdut.xpair.xb.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gds2 = @m.xdut.xpair.xb.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let gds4 = @m.xdut.xmirror.xout.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gm6 = @m.xdut.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gds6 = @m.xdut.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds7 = @m.xdut.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let itail = abs(@m.xdut.xtail.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iload = abs(@m.xdut.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
+print gm1 gds2 gds4 gm6 gds6 gds7 itail iload
+
+* Miller capacitor, its two halves each holding two units, and the hand figures
+let cc = @c.xdut.xmiller.xa.c1[capacitance] + @c.xdut.xmiller.xb.c1[capacitance]
+let cc_pf = cc * 1e12
+print cc_pf
+let gain_hand_db = 20 * log10(gm1 / (gds2 + gds4) * gm6 / (gds6 + gds7))
+print gain_hand_db
+let ubw_hand_mhz = gm1 / (2 * pi * cc) / 1e6
+print ubw_hand_mhz
+let slew_tail_hand_vus = itail / cc / 1e6
+print slew_tail_hand_vus
+let slew_load_hand_vus = iload / (1p + cc) / 1e6
+print slew_load_hand_vus
+let pole2_hand_mhz = gm6 / (2 * pi * 1p) / 1e6
+print pole2_hand_mhz
+
+ac dec 50 1 1g
+
+* simulated gain at 1 Hz and unity-gain frequency
+let gain = vdb(out)
+let gain_db = gain[0]
+print gain_db
+meas ac ubw when vdb(out)=0 fall=1
+let ubw_mhz = ubw / 1e6
+print ubw_mhz
+
+* output admittance at the unity-gain frequency, whose ratio of conductance to capacitance is the second pole
+let conductance_all = real(1 / v(out2))
+let susceptance_all = imag(1 / v(out2))
+meas ac conductance find conductance_all at=ubw
+meas ac susceptance find susceptance_all at=ubw
+let pole2_mhz = conductance / (susceptance / (2 * pi * ubw)) / (2 * pi) / 1e6
+print pole2_mhz
+.endc
