@@ -152,6 +152,12 @@ Run the sizer from the root of the repository:
    * - --corners
      - the problem's
      - a comma-separated subset of the problem's corners
+   * - --sizer
+     - hybrid
+     - hybrid for the hybrid method, or de for DE/rand/1/bin from the same starting points
+   * - --budget
+     - iterations x starts x (parameters + 1) x corners
+     - simulations at most for --sizer de, whose default is the most the hybrid can take with the same options
    * - --method
      - type
      - the correction of equations (8) and (9), or unified (5, 6) or individual (7, 4)
@@ -203,6 +209,8 @@ Run the sizer from the root of the repository:
    * - --point
      -
      - simulate one point and print its figures (see Simulating one point)
+
+With --sizer de the sizer runs the DE baseline (see Baselines and independent starts) on the same starting points as the hybrid, so that the two can be compared on a problem of your own at the same simulation budget. DE stops before an iteration that would pass --budget and as soon as a point meets the specification, and it prints the same progress lines and final report. --budget is refused without --sizer de, because the hybrid stops after --iterations. runs/neuron_ota_sizing.md compares the two on the neuron's OTA.
 
 The options from --a on are the settings of the update, described with their limits and the first reading of each under Reading of the update equations. The defaults of a and b are the paper's (section 4.1), and the paper gives no values for step, alpha, max_step, gamma and delta, so their defaults are the project's.
 
@@ -261,7 +269,7 @@ The sizer prints one line before it starts and one line after every iteration. T
 
 .. code-block:: text
 
-   sizer: miller_ota, 13 parameters, 6 figures, corners tt, 4 units, seed 1, 2 workers
+   sizer: miller_ota, 13 parameters, 6 figures, corners tt, hybrid, 4 units, seed 1, 2 workers
    iteration 1: best 1.849 from a finite-difference point (power_mw=0.07865 gain_db=79.25 ubw_mhz=1.016 pm_deg=101.9 gm_db=36.67 slew_vus=0.7401), finished 0, stopped 0, continuing 4, simulations 56, 6.5 s
 
 .. list-table::

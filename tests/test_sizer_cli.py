@@ -128,7 +128,7 @@ def test_short_run_prints_progress(tmp_path, capsys):
                                 "--run-dir", tmp_path / "run"], capsys)
     assert status == 0, err
     lines = out.splitlines()
-    assert lines[0].startswith("sizer: toy, 2 parameters, 1 figures, corners tt, 3 units, seed 1")
+    assert lines[0].startswith("sizer: toy, 2 parameters, 1 figures, corners tt, hybrid, 3 units, seed 1")
     progress = [line for line in lines if line.startswith("iteration ")]
     assert progress
     pattern = (r"iteration \d+: best \S+( from a finite-difference point)? \(idd_ua=\S+\), finished \d+, "
@@ -429,3 +429,29 @@ def test_sigint_stops_a_real_run(tmp_path):
     survivors = [pid for pid in children if pid in alive]
     survivors += [pid for pid, (parent, cwd) in alive.items() if cwd.startswith(str(run_dir))]
     assert not survivors, f"ngspice processes {survivors} survived the interrupt"
+
+
+# DE from the hybrid's starts, bounded by its budget
+def test_de_stops_at_its_budget(tmp_path, capsys):
+    status = cli.main(["tests/cases/sizer_toy/toy.toml", "--sizer", "de", "--starts", "4", "--budget", "7",
+                       "--corners", "tt", "--workers", "1", "--run-dir", str(tmp_path)])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    assert "DE, budget 7 simulations" in output
+    simulations = int(re.search(r"after \d+ iterations and (\d+) simulations", output)[1])
+    assert simulations <= 7
+
+
+def test_budget_needs_de(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["tests/cases/sizer_toy/toy.toml", "--budget", "100"])
+    assert stop.value.code == 2
+    assert "--budget: only --sizer de takes a budget" in capsys.readouterr().err
+
+
+def test_de_needs_four_starts(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["tests/cases/sizer_toy/toy.toml", "--sizer", "de", "--starts", "3"])
+    assert stop.value.code == 2
+    assert "--starts: DE/rand/1 needs a population of at least 4" in capsys.readouterr().err
