@@ -21,6 +21,15 @@ Cload2 out2 0 1p
 Iout 0 out2 dc 0 ac 1
 xdut2 vdd 0 ref inn2 out2 pbias2 0 miller_ota
 
+* follower stepped from 1.0 V to 2.0 V and back, 1 pF load
+Ibias3 vdd ibias3 1u
+xbias3 vdd 0 ibias3 pbias3 bias
+Vstep step 0 pulse(1.0 2.0 20n 1n 1n 399n 1)
+Cload3 out3 0 1p
+xdut3 vdd 0 step out3 out3 pbias3 0 miller_ota
+
+.option method=gear
+
 .control
 op
 
@@ -67,4 +76,14 @@ meas ac conductance find conductance_all at=ubw
 meas ac susceptance find susceptance_all at=ubw
 let pole2_mhz = conductance / (susceptance / (2 * pi * ubw)) / (2 * pi) / 1e6
 print pole2_mhz
+
+* simulated slew, the slower of the 10 to 90% rise and fall
+tran 0.1n 820n 0 2n
+meas tran rise_start when v(out3)=1.1 rise=1
+meas tran rise_end when v(out3)=1.9 rise=1
+meas tran fall_start when v(out3)=1.9 fall=1
+meas tran fall_end when v(out3)=1.1 fall=1
+let rise_vus = 0.8 / (rise_end - rise_start) / 1e6
+let fall_vus = 0.8 / (fall_end - fall_start) / 1e6
+print rise_vus fall_vus
 .endc

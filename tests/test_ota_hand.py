@@ -1,0 +1,65 @@
+# Neuron OTA against its hand calculations at tt
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "tests/cases/ota_hand.toml"
+
+# A hand figure within this factor of the simulated one; a factor of 2 in either direction is caught
+FACTOR = 1.5
+
+# Simulated figure, its hand figure, and whether both are in dB
+PAIRS = [
+    ("gain_db", "gain_hand_db", True),
+    ("ubw_mhz", "ubw_hand_mhz", False),
+    ("pole2_mhz", "pole2_hand_mhz", False),
+    ("rise_vus", "slew_load_hand_vus", False),
+    ("fall_vus", "slew_tail_hand_vus", False),
+]
+
+
+def agrees(simulated, hand, decibels=False, factor=FACTOR):
+    """True when the two lie within the factor of each other, read as magnitudes for decibels."""
+    if decibels:
+        return abs(simulated - hand) <= 20 * math.log10(factor)
+    if simulated <= 0 or hand <= 0:
+        return False
+    return 1 / factor <= simulated / hand <= factor
+
+
+@pytest.fixture(scope="module")
+def figures():
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    if not (ROOT / "build" / "netlist" / "miller_ota.spice").exists():
+        pytest.fail("build/netlist/miller_ota.spice is missing; run make netlists")
+    print("signoff sim ota_hand at tt on the schematic")
+    run = subprocess.run(["signoff", "sim", CONFIG, "ota_hand", "--corner", "tt", "--schematic"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    line = re.search(r"^ota_hand tt: (.*)$", run.stdout, re.M)
+    assert line, f"signoff sim printed no figures:\n{run.stdout}"
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line[1])}
+
+
+@pytest.mark.parametrize("simulated, hand, decibels", PAIRS)
+def test_hand_figure_agrees(figures, simulated, hand, decibels):
+    for name in (simulated, hand):
+        assert name in figures, f"ota_hand printed no {name}"
+    print(f"{simulated} {figures[simulated]:.4g} against {hand} {figures[hand]:.4g}")
+    assert agrees(figures[simulated], figures[hand], decibels)
+
+
+# The comparison itself, just inside and just past the factor in both directions
+def test_agrees_limits():
+    assert agrees(1.49, 1.0) and agrees(1.0, 1.49) and agrees(0.67, 1.0)
+    assert not agrees(1.51, 1.0) and not agrees(1.0, 1.51) and not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
+    assert agrees(83.4, 80.0, decibels=True) and agrees(80.0, 83.4, decibels=True)
+    assert not agrees(83.6, 80.0, decibels=True) and not agrees(80.0, 83.6, decibels=True)
+    assert not agrees(-1.0, 1.0) and not agrees(1.0, 0.0)
