@@ -5,43 +5,63 @@ Neuron OTA with its bias cell and the membrane: loop gain, open-loop gain, PSRR,
 .param w1=32 l1=4 w3=4 l3=4 w6=16
 .param cc=7.75 rz=4
 
+* Primitives as xschem netlists them, so that the cells below have the schematics' devices and names
+.subckt mos_n D G S B  W=1 L=0.5 fingers=1
+XM D G S B sky130_fd_pr__nfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={fingers} m={fingers}
+.ends
+
+.subckt mos_p D G S B  W=1 L=0.5 fingers=1
+XM D G S B sky130_fd_pr__pfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={fingers} m={fingers}
+.ends
+
+.subckt differential_pair_p DA DB GA GB S B  W=4 L=4 fingers=4 dummies=1
+XA DA GA S B sky130_fd_pr__pfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={fingers} m={fingers}
+XB DB GB S B sky130_fd_pr__pfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={fingers} m={fingers}
+XDUM B B B B sky130_fd_pr__pfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={2*dummies} m={2*dummies}
+.ends
+
+.subckt current_mirror_n IN OUT S B  W=2 L=2 fingers=2 ratio=2 dummies=1
+XREF IN IN S B sky130_fd_pr__nfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={fingers} m={fingers}
+XOUT OUT IN S B sky130_fd_pr__nfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W'
++ nrs='0.14/W' sa=0 sb=0 sd=0 mult={fingers*ratio} m={fingers*ratio}
+XDUM B B B B sky130_fd_pr__nfet_g5v0d10v5 L={L} W={W} nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.14/W' nrs='0.14/W'
++ sa=0 sb=0 sd=0 mult={2*dummies} m={2*dummies}
+.ends
+
+.subckt mim_array A B BOT  W=5 L=5 rows=4
+XA A BOT sky130_fd_pr__cap_mim_m3_1 W={W} L={L} MF={2*rows} m={2*rows}
+XB B BOT sky130_fd_pr__cap_mim_m3_1 W={W} L={L} MF={2*rows} m={2*rows}
+XDUM BOT BOT sky130_fd_pr__cap_mim_m3_1 W={W} L={L} MF={2*rows+12} m={2*rows+12}
+.ends
+
 * Bias: NMOS diode on IBIAS, mirrored 1:1 into the PMOS diode whose unit the tail and load repeat
 .subckt bias vdd vss ibias pbias
-XNREF ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
-+ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=2 m=2
-XNOUT pbias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
-+ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=2 m=2
-XPD pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={wb} nf=1 ad='wb*0.29' as='wb*0.29'
-+ pd='2*(wb+0.29)' ps='2*(wb+0.29)' nrd='0.14/wb' nrs='0.14/wb' sa=0 sb=0 sd=0 mult=1 m=1
+xmirror ibias pbias vss vss current_mirror_n W=2 L=4 fingers=2 ratio=1 dummies=1
+xdiode pbias pbias vdd vdd mos_p W={wb} L={lb} fingers=1
 .ends
 
 * Two-stage Miller OTA. The pair's body is its common source, the nulling resistor is a triode NMOS
 * with its gate at VDD, and S3 shorts the Miller capacitor from ZERO to OUT while PHA is high.
 .subckt miller_ota vdd vss inp inn out pbias pha
-XT tail pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={w5/4} nf=1 ad='w5/4*0.29' as='w5/4*0.29'
-+ pd='2*(w5/4+0.29)' ps='2*(w5/4+0.29)' nrd='0.14/(w5/4)' nrs='0.14/(w5/4)' sa=0 sb=0 sd=0 mult=4 m=4
-XPA mir inn tail tail sky130_fd_pr__pfet_g5v0d10v5 L={l1} W={w1/2} nf=1 ad='w1/2*0.29' as='w1/2*0.29'
-+ pd='2*(w1/2+0.29)' ps='2*(w1/2+0.29)' nrd='0.14/(w1/2)' nrs='0.14/(w1/2)' sa=0 sb=0 sd=0 mult=2 m=2
-XPB first inp tail tail sky130_fd_pr__pfet_g5v0d10v5 L={l1} W={w1/2} nf=1 ad='w1/2*0.29' as='w1/2*0.29'
-+ pd='2*(w1/2+0.29)' ps='2*(w1/2+0.29)' nrd='0.14/(w1/2)' nrs='0.14/(w1/2)' sa=0 sb=0 sd=0 mult=2 m=2
-XMA mir mir vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w3/2} nf=1 ad='w3/2*0.29' as='w3/2*0.29'
-+ pd='2*(w3/2+0.29)' ps='2*(w3/2+0.29)' nrd='0.14/(w3/2)' nrs='0.14/(w3/2)' sa=0 sb=0 sd=0 mult=2 m=2
-XMB first mir vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w3/2} nf=1 ad='w3/2*0.29' as='w3/2*0.29'
-+ pd='2*(w3/2+0.29)' ps='2*(w3/2+0.29)' nrd='0.14/(w3/2)' nrs='0.14/(w3/2)' sa=0 sb=0 sd=0 mult=2 m=2
-XD out first vss vss sky130_fd_pr__nfet_g5v0d10v5 L={l3} W={w6/4} nf=1 ad='w6/4*0.29' as='w6/4*0.29'
-+ pd='2*(w6/4+0.29)' ps='2*(w6/4+0.29)' nrd='0.14/(w6/4)' nrs='0.14/(w6/4)' sa=0 sb=0 sd=0 mult=4 m=4
-XL out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={lb} W={w7/8} nf=1 ad='w7/8*0.29' as='w7/8*0.29'
-+ pd='2*(w7/8+0.29)' ps='2*(w7/8+0.29)' nrd='0.14/(w7/8)' nrs='0.14/(w7/8)' sa=0 sb=0 sd=0 mult=8 m=8
-XR first vdd zero vss sky130_fd_pr__nfet_g5v0d10v5 L={rz} W=1.5 nf=1 ad='1.5*0.29' as='1.5*0.29'
-+ pd='2*(1.5+0.29)' ps='2*(1.5+0.29)' nrd='0.14/1.5' nrs='0.14/1.5' sa=0 sb=0 sd=0 mult=1 m=1
-XCC zero out sky130_fd_pr__cap_mim_m3_1 W={cc} L={cc} MF=4 m=4
-XS3 zero pha out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)'
-+ ps='2*(2+0.29)' nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 m=1
+xtail tail pbias vdd vdd mos_p W={w5/4} L={lb} fingers=4
+xpair mir first inn inp tail tail differential_pair_p W={w1/2} L={l1} fingers=2 dummies=1
+xmirror mir first vss vss current_mirror_n W={w3/2} L={l3} fingers=2 ratio=1 dummies=1
+xload out pbias vdd vdd mos_p W={w7/8} L={lb} fingers=8
+xnulling first vdd zero vss mos_n W=1.5 L={rz} fingers=1
+xdriver out first vss vss mos_n W={w6/4} L={l3} fingers=4
+xmiller zero zero out mim_array W={cc} L={cc} rows=1
+xs3 zero pha out vss mos_n W=2 L=0.5 fingers=1
 .ends
 
-* Membrane, top plates on VSUM and bottom plates on VMEM
+* Membrane, top plates on VSUM and bottom plates and dummy ring on VMEM
 .subckt membrane vmem vsum vss
-XM vsum vmem sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=8 m=8
+xmembrane vsum vsum vmem mim_array W=7.75 L=7.75 rows=2
 .ends
 
 * Pelgrom terms of one input device and one mirror device, 12 and 8.2 mV um
@@ -138,8 +158,8 @@ let gate_bias_mv = abs(v(xp.first) - 1.0) * 1000
 print gate_bias_mv
 
 * Offset sigma of the pair and its mirror load, the load referred to the input by gm3/gm1
-let gm_pair = @m.xp.xpa.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let gm_mirror = @m.xp.xma.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gm_pair = @m.xp.xpair.xb.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gm_mirror = @m.xp.xmirror.xref.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let offset_mv = sqrt(2 * (v(pair)^2 + (v(mirror) * gm_mirror / gm_pair)^2))
 print offset_mv
 
