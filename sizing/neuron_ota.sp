@@ -42,7 +42,7 @@ XDUM BOT BOT sky130_fd_pr__cap_mim_m3_1 W={W} L={L} MF={2*rows+12} m={2*rows+12}
 
 * Bias: NMOS diode on IBIAS, mirrored 1:1 into the PMOS diode whose unit the tail and load repeat
 .subckt bias vdd vss ibias pbias
-xmirror ibias pbias vss vss current_mirror_n W=2 L=4 fingers=2 ratio=1 dummies=1
+xmirror ibias pbias vss vss current_mirror_n W=2 L=4.5 fingers=2 ratio=1 dummies=1
 xdiode pbias pbias vdd vdd mos_p W={wb} L={lb} fingers=1
 .ends
 

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=IBIAS sim_pinnumber=3}
 C {devices/opin.sym} -400 -210 0 0 {name=p4 lab=PBIAS sim_pinnumber=4}
-C {current_mirror_n.sym} 0 0 0 0 {name=xmirror W=2 L=4 fingers=2 ratio=1 dummies=1}
+C {current_mirror_n.sym} 0 0 0 0 {name=xmirror W=2 L=4.5 fingers=2 ratio=1 dummies=1}
 N -80 -20 -120 -20 {lab=IBIAS}
 C {devices/lab_pin.sym} -120 -20 0 0 {name=l1 lab=IBIAS}
 N 80 -20 120 -20 {lab=PBIAS}
