@@ -2,7 +2,7 @@ Neuron OTA with its bias cell and the membrane: loop gain, open-loop gain, PSRR,
 
 * Starting point, sized by hand from the plan's study
 .param wb=4 lb=2 w5=16 w7=32
-.param w1=32 l1=4 w3=4 l3=4 w6=16
+.param w1=32 l1=4 w3=4 l3=4 w6=16 l6=4
 .param cc=7.75 rz=4
 
 * Primitives as xschem netlists them, so that the cells below have the schematics' devices and names
@@ -54,7 +54,7 @@ xpair mir first inn inp tail tail differential_pair_p W={w1/2} L={l1} fingers=2 
 xmirror mir first vss vss current_mirror_n W={w3/2} L={l3} fingers=2 ratio=1 dummies=1
 xload out pbias vdd vdd mos_p W={w7/8} L={lb} fingers=8
 xnulling first vdd zero vss mos_n W=1.5 L={rz} fingers=1
-xdriver out first vss vss mos_n W={w6/4} L={l3} fingers=4
+xdriver out first vss vss mos_n W={w6/4} L={l6} fingers=4
 xmiller zero zero out mim_array W={cc} L={cc} rows=1
 xs3 zero pha out vss mos_n W=2 L=0.5 fingers=1
 .ends
@@ -113,12 +113,14 @@ Vi1 y1i x1i dc 0
 Ii1 0 x1i dc 0 ac 1
 xi1 vdd 0 ref x1i y1i s1i loop vlevel=1
 
-* Follower at VREF with ripple on its own supply, for PSRR, current and gate bias
+* Follower at VREF with ripple on its own supply, for PSRR, current and gate bias. Vota measures
+* the OTA's own current, the tail and second-stage currents that it mirrors from the bias cell.
 Vddp vddp 0 dc {vdd} ac 1
+Vota vddp vddo 0
 Ibp vddp ibp 1u
 xbp vddp 0 ibp pbp bias
 Cloadp outp 0 1p
-xp vddp 0 ref outp outp pbp 0 miller_ota
+xp vddo 0 ref outp outp pbp 0 miller_ota
 
 * Follower stepped from 1.0 V to 2.0 V and back, for slew
 Ibs vdd ibs 1u
@@ -151,8 +153,8 @@ Vpha pha 0 pwl(0 0 759n 0 761n {vdd} 789n {vdd} 791n 0)
 .control
 op
 
-* Current of the follower's OTA and bias cell, IBIAS included, and the second-stage gate bias
-let current_ua = -i(vddp) * 1e6
+* Supply current of the follower's OTA, and the second-stage gate bias
+let current_ua = i(vota) * 1e6
 print current_ua
 let gate_bias_mv = abs(v(xp.first) - 1.0) * 1000
 print gate_bias_mv
