@@ -1,12 +1,13 @@
 Operating point of the OTA as a follower at VREF, miller_ota
 
-* supply, bias and reference
+* supply, bias and reference; Vota measures the OTA's own current
 Vvdd vdd 0 {vdd}
+Vota vdd vddo 0
 Ibias vdd ibias 1u
 Vref ref 0 1.0
 
 xbias vdd 0 ibias pbias bias
-xdut vdd 0 ref out out pbias 0 miller_ota
+xdut vddo 0 ref out out pbias 0 miller_ota
 Cload out 0 1p
 
 .control
@@ -16,7 +17,11 @@ op
 let gate_bias_mv = (v(xdut.first) - 1.0) * 1000
 print gate_bias_mv
 
-* OTA, bias cell and IBIAS, all from VDD
-let current_ua = -i(vvdd) * 1e6
+* OTA alone, its tail and second stage
+let current_ua = i(vota) * 1e6
 print current_ua
+
+* bias cell with IBIAS, its own line of the supply budget
+let bias_current_ua = (-i(vvdd) - i(vota)) * 1e6
+print bias_current_ua
 .endc

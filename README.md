@@ -4,7 +4,9 @@ Dhovel is a Python library of layout primitives for the thick-oxide analog devic
 
 Every device size is set in an xschem schematic. The layout generators read the sizes from the netlist that xschem writes, so a schematic and its layout cannot disagree on a size.
 
-The package also holds a hybrid sizer, which chooses device dimensions by running ngspice in batch (doc/sizer.rst). It sizes the two-stage Miller OTA of sizing/miller_ota.toml as its own example. A leaky integrate-and-fire neuron running from 3.3 V is planned and not built yet, and the same holds for the neuron's Verilog-A model (models/, compiled with OpenVAF) and its LEF view (lef/).
+The package also holds a hybrid sizer, which chooses device dimensions by running ngspice in batch (doc/sizer.rst). It sizes the two-stage Miller OTA of sizing/miller_ota.toml as its own example.
+
+A leaky integrate-and-fire neuron running from 3.3 V is being built. Its OTA, bias cell and membrane capacitor are sized by the sizer across corners (sizing/neuron_ota.toml, runs/neuron_ota_sizing.md), drawn in xschem and held to the specification on their schematics by signoff/lif_neuron.toml (doc/neuron_ota.rst). Their layouts, the comparator, the pulse generator, the reset switches and the whole neuron are not built yet, and the same holds for the neuron's Verilog-A model (models/, compiled with OpenVAF) and its LEF view (lef/). signoff/pending lists each open item.
 
 ## Building and testing
 
@@ -96,7 +98,7 @@ CI runs .ci/run. It installs the system packages it needs (make, rsync, patch, a
 | xschem/ | schematics and symbols of every primitive, test cell and neuron cell, and the netlist script |
 | benches/ | ngspice testbenches for sign-off |
 | signoff/ | the configuration, the locked limits files and the pending list |
-| doc/ | the primitives guide, the sizer guide and the design review table |
+| doc/ | the primitives guide, the sizer guide, the neuron OTA's design notes and the design review table |
 | sizing/ | sizing problems, each a TOML file beside its template deck |
 | runs/ | short reports of runs made outside CI, each with its command |
 | tests/ | tests, with cases/ for inputs the project writes |
