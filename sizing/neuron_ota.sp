@@ -1,9 +1,9 @@
 Neuron OTA with its bias cell and the membrane: loop gain, open-loop gain, PSRR, current, gate bias, slew and reset residue
 
 * Starting point, sized by hand from the plan's study
-.param wb=4 lb=2 w5=16 w7=32
-.param w1=32 l1=4 w3=4 l3=4 w6=16 l6=4
-.param cc=7.75 rz=4
+.param wb=4 lb=3.2 w5=15 w7=30
+.param w1=60 l1=4.2 w3=5 l3=8.5 w6=8 l6=2.5
+.param cc=8 rz=5
 
 * Primitives as xschem netlists them, so that the cells below have the schematics' devices and names
 .subckt mos_n D G S B  W=1 L=0.5 fingers=1
@@ -165,18 +165,33 @@ let gm_mirror = @m.xp.xmirror.xref.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let offset_mv = sqrt(2 * (v(pair)^2 + (v(mirror) * gm_mirror / gm_pair)^2))
 print offset_mv
 
+* Headroom of the tail with the inputs at VREF and of the load with VMEM at 2.0 V, the smaller
+let tail_room = abs(@m.xp.xtail.xm.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xp.xtail.xm.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let load_room = abs(@m.xv1.xo.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xv1.xo.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let headroom_v = (tail_room + load_room - abs(tail_room - load_room)) / 2
+print headroom_v
+
 * Transient first, because a transient that follows the AC analysis after alterparam and reset can fail
 * at its initial timepoint
-tran 0.1n 900n 0 2n
+tran 0.1n 1070n 0 2n
 
-* Residue 20 ns after S1 opens at 860 ns, less the ramp at the slope that IIN gave from 600 to 740 ns
+* Residue 20 ns and 200 ns after S1 opens at 860 ns, less the ramp at the slope that IIN gave from 600
+* to 740 ns; the later reading catches an OTA that is still settling when the membrane is released
 let across = v(vmemr) - v(vsumr)
 meas tran ramp_start find across at=600n
 meas tran ramp_end find across at=740n
-meas tran residue_at find across at=880n
+meas tran residue_early find across at=880n
+meas tran residue_late find across at=1060n
 let slope = (ramp_end - ramp_start) / 140n
-let residue_mv = abs(residue_at - slope * 20n) * 1000
+let early = abs(residue_early - slope * 20n)
+let late = abs(residue_late - slope * 200n)
+let residue_mv = (early + late + abs(early - late)) / 2 * 1000
 print residue_mv
+
+* Tracking error of the summing node during the ramp, Cc*IIN/(C*gm1) by hand
+meas tran vsum_ramp find v(vsumr) at=700n
+let tracking_mv = abs(1.0 - vsum_ramp) * 1000
+print tracking_mv
 
 * Follower slew from 10 to 90% of the 1 V step, the slower of rise and fall.
 * An edge that does not reach 90% within the 400 ns after its step is slower than 2 V/us, and it reads
