@@ -56,8 +56,17 @@ let slew_tail_hand_vus = itail / cc / 1e6
 print slew_tail_hand_vus
 let slew_load_hand_vus = iload / (1p + cc) / 1e6
 print slew_load_hand_vus
-let pole2_hand_mhz = gm6 / (2 * pi * 1p) / 1e6
+* second pole from the capacitance at FIRST (driver gate, pair and mirror drains) and the 1 pF load,
+* and the unity-gain frequency that the dominant pole and this pole give together
+let first_c = @m.xdut.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xpair.xb.msky130_fd_pr__pfet_g5v0d10v5[cdd] + @m.xdut.xmirror.xout.msky130_fd_pr__nfet_g5v0d10v5[cdd]
+let first_pf = first_c * 1e12
+print first_pf
+let pole2 = gm6 * cc / (first_c * 1p + cc * (first_c + 1p))
+let pole2_hand_mhz = pole2 / (2 * pi) / 1e6
 print pole2_hand_mhz
+let ubw_two_pole = sqrt(pole2^2 / 2 * (sqrt(1 + 4 * (gm1 / cc)^2 / pole2^2) - 1))
+let ubw_two_pole_hand_mhz = ubw_two_pole / (2 * pi) / 1e6
+print ubw_two_pole_hand_mhz
 
 ac dec 50 1 1g
 
@@ -78,12 +87,19 @@ let pole2_mhz = conductance / (susceptance / (2 * pi * ubw)) / (2 * pi) / 1e6
 print pole2_mhz
 
 * simulated slew, the slower of the 10 to 90% rise and fall
+save all @m.xdut3.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut3.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.1n 820n 0 2n
-meas tran rise_start when v(out3)=1.1 rise=1
-meas tran rise_end when v(out3)=1.9 rise=1
-meas tran fall_start when v(out3)=1.9 fall=1
-meas tran fall_end when v(out3)=1.1 fall=1
+meas tran rise_start when v(out3)=1.1 rise=1 td=20n
+meas tran rise_end when v(out3)=1.9 rise=1 td=20n
+meas tran fall_start when v(out3)=1.9 fall=1 td=420n
+meas tran fall_end when v(out3)=1.1 fall=1 td=420n
 let rise_vus = 0.8 / (rise_end - rise_start) / 1e6
 let fall_vus = 0.8 / (fall_end - fall_start) / 1e6
 print rise_vus fall_vus
+
+* The rise is slower than the load current over CL + Cc, because FIRST must first fall far enough to turn
+* the driver off while Cc couples the rising output back onto it; read both at the middle of the rise
+meas tran load_rise find @m.xdut3.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[id] at=150n
+meas tran driver_rise find @m.xdut3.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[id] at=150n
+meas tran first_rise find v(xdut3.first) at=150n
 .endc

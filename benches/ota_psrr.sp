@@ -10,9 +10,15 @@ xdut vdd 0 ref out out pbias 0 miller_ota
 Cload out 0 1p
 
 .control
+op
+let follower_error_mv = (v(out) - 1.0) * 1000
+print follower_error_mv
 ac lin 1 10k 10k
 
-* output ripple, inverted
+* Print no PSRR from a follower whose output is not at VREF, because a railed OTA
+* passes the supply's ripple through its load and still reads about 50 dB
 let psrr_db = -vdb(out)
-print psrr_db
+if abs(op1.follower_error_mv) lt 50
+  print psrr_db
+end
 .endc

@@ -16,11 +16,11 @@ Cload out 0 1p
 .control
 tran 0.5n 900n 0 2n
 
-* 10 to 90% of each edge
-meas tran rise_start when v(out) = 1.1 rise = 1
-meas tran rise_end when v(out) = 1.9 rise = 1
-meas tran fall_start when v(out) = 1.9 fall = 1
-meas tran fall_end when v(out) = 1.1 fall = 1
+* 10 to 90% of each edge, each searched from its own step
+meas tran rise_start when v(out) = 1.1 rise = 1 td = 20n
+meas tran rise_end when v(out) = 1.9 rise = 1 td = 20n
+meas tran fall_start when v(out) = 1.9 fall = 1 td = 420n
+meas tran fall_end when v(out) = 1.1 fall = 1 td = 420n
 let rise_ns = (rise_end - rise_start) * 1e9
 let fall_ns = (fall_end - fall_start) * 1e9
 print rise_ns

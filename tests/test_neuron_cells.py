@@ -99,3 +99,36 @@ def test_cell_matches_template(netlists, cell):
             faults.append(f"{model} {' '.join(nets)} W={w:g} L={l:g}: "
                           f"{count(drawn, key)} in the schematic, {count(sized, key)} in the template")
     assert not faults, f"{cell} differs from {TEMPLATE.name}:\n" + "\n".join(faults)
+
+
+# Edges of the kit's thick-oxide model bins, in um. A size on an edge can select either bin, and the two
+# differ (the PMOS substrate current at L = 2 um, for example), so the schematic's netlist and an extracted
+# netlist, which write the size differently, could simulate different devices.
+LENGTH_EDGES = (0.6, 0.8, 1.0, 2.0, 4.0, 8.0)
+WIDTH_EDGES = {"sky130_fd_pr__nfet_g5v0d10v5": (0.75, 1.0, 3.0, 5.0, 7.0, 15.0, 20.0),
+               "sky130_fd_pr__pfet_g5v0d10v5": (0.75, 1.0, 3.0, 7.0, 15.0, 20.0)}
+
+
+def off_edges(model, w, l, margin=0.01):
+    """True when W and L each lie more than the margin, relative, from every bin edge of the model."""
+    near = lambda size, edges: any(abs(size - edge) <= margin * edge for edge in edges)
+    return not near(l, LENGTH_EDGES) and not near(w, WIDTH_EDGES[model])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sizes_off_bin_edges(netlists, cell):
+    path = netlists / f"{cell}.spice"
+    assert path.is_file(), f"netlist.sh wrote no {path} from xschem/{cell}.sch"
+    _, drawn, _ = devices(path, cell, {})
+    on_edge = [f"{model} {' '.join(nets)} W={w:g} L={l:g}" for model, nets, w, l in drawn
+               if model in WIDTH_EDGES and not off_edges(model, w, l)]
+    print(f"{cell}: {len(drawn)} devices checked against the bin edges")
+    assert not on_edge, f"{cell}: on a model bin edge: {'; '.join(on_edge)}"
+
+
+def test_off_edges_limits():
+    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    assert not off_edges(pfet, 4, 2.0) and not off_edges(pfet, 4, 2.019) and not off_edges(pfet, 4, 1.981)
+    assert off_edges(pfet, 4, 2.021) and off_edges(pfet, 4, 1.979)
+    assert not off_edges(nfet, 5.0, 3.3) and off_edges(pfet, 5.0, 3.3)
+    assert not off_edges(nfet, 2, 0.6) and off_edges(nfet, 2, 0.5)

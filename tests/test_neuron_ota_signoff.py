@@ -37,18 +37,24 @@ def sizer_figures(sizing, tmp_path_factory):
     return {corner.name: figures for corner, figures in zip(sizing.corners, per_corner)}
 
 
-def signoff_figures(corner):
+def signoff_figures(corner, config=CONFIG, bench="neuron_ota"):
     if not shutil.which("signoff"):
         pytest.fail("signoff is not on PATH")
     for cell in ("miller_ota", "bias", "membrane"):
         if not (ROOT / "build" / "netlist" / f"{cell}.spice").exists():
             pytest.fail(f"build/netlist/{cell}.spice is missing; run make netlists")
-    run = subprocess.run(["signoff", "sim", CONFIG, "neuron_ota", "--corner", corner, "--schematic"], cwd=ROOT,
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--schematic"], cwd=ROOT,
                          capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    line = re.search(rf"^neuron_ota {corner}: (.*)$", run.stdout, re.M)
-    assert line, f"signoff sim printed no figures:\n{run.stdout}"
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line[1])}
+    # signoff sim exits 1 when a row is missed, which is no reason to doubt its figures
+    line = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.M)
+    assert line and "ngspice:" not in line[1], f"signoff sim printed no figures:\n{run.stdout}{run.stderr}"
+
+    # a name printed more than once reads as a range, lowest..highest
+    figures = {}
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    for name, low, high in re.findall(rf"(\w+)=({number})(?:\.\.({number}))?", line[1]):
+        figures[name] = (float(low), float(high or low))
+    return figures
 
 
 def test_corners_of_the_problem(sizing):
@@ -57,12 +63,53 @@ def test_corners_of_the_problem(sizing):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sizer_matches_signoff_sim(sizing, sizer_figures, corner):
-    theirs = signoff_figures(corner)
+    theirs = {name: low for name, (low, _) in signoff_figures(corner).items()}
     ours = sizer_figures[corner]
     for figure in sizing.figures:
         assert figure.name in theirs, f"signoff sim printed no {figure.name} at {corner}"
         print(f"{corner} {figure.name}: sizer {ours[figure.name]:.6g}, signoff sim {theirs[figure.name]:g}")
         assert close(ours[figure.name], theirs[figure.name]), figure.name
+
+
+# Sizer figure, sign-off bench, its figure, and how the bench's value reads as the sizer's
+BENCHES = [
+    ("gain_db", "ota_ac", "gain_db", "value"),
+    ("ubw_mhz", "ota_ac", "ubw_mhz", "value"),
+    ("pm_deg", "ota_loop", "phase_margin_deg", "lowest"),
+    ("psrr_db", "ota_psrr", "psrr_db", "value"),
+    ("current_ua", "ota_op", "current_ua", "value"),
+    ("gate_bias_mv", "ota_op", "gate_bias_mv", "magnitude"),
+    ("slew_vus", "ota_slew", "slew_vus", "value"),
+]
+
+# The benches measure on grids and crossings of their own, so they agree within 0.5% or 0.05 of the unit
+BENCH_RELATIVE = 5e-3
+BENCH_ABSOLUTE = 5e-2
+
+
+def near(ours, theirs):
+    return abs(ours - theirs) <= max(BENCH_RELATIVE * abs(theirs), BENCH_ABSOLUTE)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sizer_matches_signoff_benches(sizer_figures, corner):
+    ours = sizer_figures[corner]
+    printed = {}
+    for name, bench, figure, reading in BENCHES:
+        if bench not in printed:
+            printed[bench] = signoff_figures(corner, "signoff/lif_neuron.toml", bench)
+        assert figure in printed[bench], f"{bench} printed no {figure} at {corner}"
+        low, high = printed[bench][figure]
+        theirs = {"value": low, "lowest": low, "magnitude": abs(low)}[reading]
+        if reading == "value":
+            assert low == high, f"{bench} printed {figure} more than once at {corner}"
+        print(f"{corner} {name}: sizer {ours[name]:.6g}, {bench} {theirs:g}")
+        assert near(ours[name], theirs), name
+
+
+def test_near_limits():
+    assert near(100.4, 100.0) and near(99.6, 100.0) and near(1.04, 1.0)
+    assert not near(100.6, 100.0) and not near(99.4, 100.0) and not near(1.06, 1.0)
 
 
 # The tolerance, just inside and just past it on either side

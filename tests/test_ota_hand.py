@@ -12,14 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/ota_hand.toml"
 
 # A hand figure within this factor of the simulated one; a factor of 2 in either direction is caught
-FACTOR = 1.5
+FACTOR = 1.3
 
-# Simulated figure, its hand figure, and whether both are in dB
+# Simulated figure, its hand figure, and whether both are in dB. The unity-gain frequency is taken from
+# gm1/Cc with the second pole, because at 1 pF the second pole lies near it. Slew is the falling edge,
+# which the tail current sets; the rise is slower (see the deck).
 PAIRS = [
     ("gain_db", "gain_hand_db", True),
-    ("ubw_mhz", "ubw_hand_mhz", False),
+    ("ubw_mhz", "ubw_two_pole_hand_mhz", False),
     ("pole2_mhz", "pole2_hand_mhz", False),
-    ("rise_vus", "slew_load_hand_vus", False),
     ("fall_vus", "slew_tail_hand_vus", False),
 ]
 
@@ -58,8 +59,8 @@ def test_hand_figure_agrees(figures, simulated, hand, decibels):
 
 # The comparison itself, just inside and just past the factor in both directions
 def test_agrees_limits():
-    assert agrees(1.49, 1.0) and agrees(1.0, 1.49) and agrees(0.67, 1.0)
-    assert not agrees(1.51, 1.0) and not agrees(1.0, 1.51) and not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
-    assert agrees(83.4, 80.0, decibels=True) and agrees(80.0, 83.4, decibels=True)
-    assert not agrees(83.6, 80.0, decibels=True) and not agrees(80.0, 83.6, decibels=True)
+    assert agrees(1.29, 1.0) and agrees(1.0, 1.29) and agrees(0.77, 1.0)
+    assert not agrees(1.31, 1.0) and not agrees(1.0, 1.31) and not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
+    assert agrees(82.2, 80.0, decibels=True) and agrees(80.0, 82.2, decibels=True)
+    assert not agrees(82.4, 80.0, decibels=True) and not agrees(80.0, 82.4, decibels=True)
     assert not agrees(-1.0, 1.0) and not agrees(1.0, 0.0)
