@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. Rows P1 to P7 come from a reading of the primitives with their extracted netlists and 300-sample mismatch runs, and from trying the README on a fresh clone with an empty HOME, as a new user would. Rows Z1 to Z10 come from a review of the sizer by a reviewer who had no part in building it, who read the code, the template and the tests and ran the sizer on the Miller OTA problem. Rows Q1 to Q5 come from the plan's design review, section Review of the sizer after its first proof, which read the update against the paper (sections 2.2 to 2.4) and worked small analytic cases by hand. Row Q6 was found by the proof's runs after those mends (runs/sizer_proof.md). A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
+This table holds the findings of the design reviews of the plan (Dhovel architecture), each with the test or run that covers it. Rows R1 to R10 come from the first review, and their fixes are part of the plan. Rows S1 and S2 come from a second review of the reset, which worked from the plan alone with nothing simulated. The plan has since adopted a fix for each after a schematic study of the reset, and these rows now carry the plan's fixes rather than proposals. The plan's design review (Design review of the plan, section Second review: the reset) numbers them R11 and R12. Rows R13 to R17 come from the plan's design review, section Review of the changed plan, and their fixes are part of the plan as well. Row B1 was found by a testbench of the primitives. Rows P1 to P7 come from a reading of the primitives with their extracted netlists and 300-sample mismatch runs, and from trying the README on a fresh clone with an empty HOME, as a new user would. Rows Z1 to Z10 come from a review of the sizer by a reviewer who had no part in building it, who read the code, the template and the tests and ran the sizer on the Miller OTA problem. Rows Q1 to Q5 come from the plan's design review, section Review of the sizer after its first proof, which read the update against the paper (sections 2.2 to 2.4) and worked small analytic cases by hand. Row Q6 was found by the proof's runs after those mends (runs/sizer_proof.md). Rows N1 to N9 come from a review of the neuron OTA's sizing problem, sign-off benches, schematics and tests by a reviewer who had no part in them, who worked cases by hand and with small ngspice and ``signoff sim`` runs. Rows N10 to N12 were found while the neuron OTA was sized and its benches were compared with the sizer's template. A row marked open names what will cover it once that part is built. Note that the row ids S1 and S2 are not the reset switches S1 and S2, which the rows name as switches.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,63 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - Blocks the proof's aims (at least 10 of 20 starts, and the hybrid's median simulations at most DE's).
      - Open, no fix adopted. Four trials on the first 10 starts of seed 1, none kept in the code, reached the specification from at most 1 start: a margin inside each bound in the working shortfall (0.05 and 0.2), an adaptive step that halves after each step-back, a max_step of 0.1 and 0.05, and a least-norm step on the gradients of every short or nearly short figure.
      - runs/sizer_proof.md (Discussion) and its per-run reports under runs/sizer_proof/.
+   * - N1
+     - The PMOS diode, tail and load sat at L = 2 um, a model bin edge where the kit's substrate current for W of 3 um or more drops out. The OTA's gain at tt read 73.1, 92.1 and 79.0 dB at L = 1.9, 2.0 and 2.1 um, and its current at ff_cold 19.7, 16.0 and 16.8 uA. A netlist that writes the size as a number and one that writes it as an expression select different bins.
+     - Degrades ota_dc_gain and ota_current.
+     - The PMOS length lb of the sizing problem ranges from 3 to 8 um, and every size of the cells lies more than 1% from a bin edge. The NMOS bias diode moved from L = 4 um to 4.5 um.
+     - tests/test_neuron_cells.py: test_sizes_off_bin_edges for each cell and test_off_edges_limits.
+   * - N2
+     - With its inverting input on VDD the follower rails, yet ota_offset gave a sigma of 0.47 mV over 40 samples and passed ota_offset_sigma, and the template read a PSRR of 52.5 dB.
+     - Degrades ota_offset_sigma and psrr (a broken design reads well).
+     - ota_psrr prints no psrr_db unless the follower's output is within 50 mV of VREF, and the own row ota_offset_range holds every one of the 40 samples within 15 mV, six times the OTA's sigma share.
+     - tests/test_ota_benches.py: test_railed_follower_fails_psrr_and_offset.
+   * - N3
+     - ota_current counted the bias cell and IBIAS against 12 uA, while the budget gives the bias its own 2 uA and the OTA 12 uA. The plan's nominal OTA (tail 4 uA, second stage 8 uA) then read 14.7 uA at tt, and the sizer had no room for the UBW aim (the DE run of attempt 1 stopped with only UBW short, at 3.8 MHz).
+     - Degrades the sizing problem.
+     - ota_current and the sizer's current_ua measure the OTA alone, the tail and second-stage currents that it mirrors from the bias cell. ota_op prints the bias cell's own current beside it.
+     - ota_op at every corner; runs/neuron_ota_sizing.md (attempts 1 and 3).
+   * - N4
+     - The UBW aim of 6.4 MHz stood in for the tracking budget Cc*IIN/(C*gm1), but the open-loop UBW with 1 pF reads lower than gm1/(2*pi*Cc) (6.99 against 9.0 MHz at tt), and at the default point VSUM tracked 4.5 mV below VREF at ss_hot, inside the 5 mV budget, while the UBW aim failed.
+     - Degrades the sizing problem (costs current).
+     - The sizing problem takes the tracking error from its reset transient (VREF less VSUM during the ramp, at most 5 mV) and keeps UBW at the 5 MHz that phase B needs.
+     - sizing/neuron_ota.toml (tracking_mv, ubw_mhz); runs/neuron_ota_sizing.md.
+   * - N5
+     - The Pelgrom offset figure depends mostly on areas. At w3 = 1 um and l3 = 1 um it read 8.9 mV, so r = 0.25 and only bias-type parameters could move, which cannot mend it (R15).
+     - Degrades the sizer.
+     - The NMOS mirror is held to at least 16 um2 by its ranges (w3 and l3 from 4 um), and the figure's aim is 2.05 mV.
+     - sizing/neuron_ota.toml; runs/neuron_ota_sizing.md.
+   * - N6
+     - Nothing checked the 0.3 V of input common-mode headroom in the budget. At lb = 8, wb = 1, w5 = 4 and w7 = 8 the tail kept 0.23 V at ss_hot while every figure passed, and the load kept 0.2 V with VMEM at 2.05 V.
+     - Degrades (a budget line was not verified).
+     - The sizing problem's headroom_v, VSD less VDSAT of the tail with the inputs at VREF and of the load with VMEM at 2.0 V, is at least 0.3 V at every corner it sizes.
+     - sizing/neuron_ota.toml; runs/neuron_ota_sizing.md.
+   * - N7
+     - The residue read 20 ns after release hides a slow OTA. At w1 = 25, l1 = 10 and cc = 12 it read 0.15, 1.80 and 1.16 mV at tt, ss_hot and ff_cold, but the voltage across the membrane less the ramp drifted to -4.9 mV (tt) and -6.3 mV (ff_cold) by 200 ns.
+     - Degrades reset_residue.
+     - The sizer's residue_mv is the larger magnitude of the readings 20 ns and 200 ns after S1 opens. The row reset_residue keeps the plan's wording.
+     - sizing/neuron_ota.toml; open: neuron_reset.
+   * - N8
+     - tests/test_neuron_ota_signoff.py compared the sizer's template only with the same template under signoff sim, so nothing tied it to the six sign-off benches. In tests/test_ota_hand.py a hand second pole halved from 12.2 MHz would still have passed at a factor of 1.5.
+     - Degrades coverage.
+     - The test compares the sizer's gain, UBW, phase margin, PSRR, current, gate bias and slew with ota_ac, ota_loop, ota_psrr, ota_op and ota_slew at tt, ss_hot and ff_cold. The hand second pole counts the capacitance at FIRST, gm6*Cc/(C1*CL + Cc*(C1 + CL)), the hand UBW counts that pole, and the factor is 1.3.
+     - tests/test_neuron_ota_signoff.py: test_sizer_matches_signoff_benches; tests/test_ota_hand.py.
+   * - N9
+     - signoff/pending quoted figures of an older point, and an offset aim of 2.2 mV leaves about a 15 to 20% chance that the 40-sample estimate exceeds 2.5 mV (the bench gave 2.53 mV over 300 samples where the Pelgrom figure read 2.38 mV).
+     - Cosmetic (pending); degrades ota_offset_sigma (aim).
+     - Pending rows were written again from the final run, and the offset aim is 2.05 mV.
+     - signoff/pending; runs/neuron_ota_sizing.md (300-sample run at the chosen point).
+   * - N10
+     - Found by the first sizing run: 5 of 20 starts of seed 1 gave no figures, with 'Timestep too small ... trouble with node vpha#branch' at the transient's first timepoint. The transient failed after an AC analysis once alterparam and reset had run, and, in a process that had simulated another point, whenever a loop copy held a railed OTA on its 1 GH inductor.
+     - Blocked the sizing run (a quarter of the starts stopped at once).
+     - The template runs its transient before its AC analysis and gives the loop copies a 1 GOhm DC path instead of the 1 GH inductor; the sign-off bench keeps the inductor, and the two agree in phase margin to 0.03 deg.
+     - 40 starts at three corners all with figures (the check in runs/neuron_ota_sizing.md); tests/test_neuron_ota_signoff.py (pm_deg against ota_loop).
+   * - N11
+     - Found by the comparison of N8: benches/ota_slew.sp searched the falling edge from the start of the transient, found the output's crossing of 1.1 V during the rise, and printed a fall time of -401.6 ns. The stretch row took the rise alone. benches/ota_hand.sp had the same fault.
+     - Degrades ota_slew (stretch).
+     - Each edge is searched from its own step (td = 20 ns and 420 ns).
+     - tests/test_neuron_ota_signoff.py: test_sizer_matches_signoff_benches (slew_vus); tests/test_ota_hand.py (fall_vus).
+   * - N12
+     - The template's offset figure read gm of devices named as in its own flat subcircuit (xp.xpa), which signoff sim with xschem's netlists does not have, so the same template could not run on the schematics.
+     - Blocked R16's comparison.
+     - The template builds its cells from the primitives as xschem netlists them, with the schematics' instance names, and a test holds every kit device of the schematics equal to the template's at its default point.
+     - tests/test_neuron_cells.py: test_cell_matches_template; tests/test_neuron_ota_signoff.py.
