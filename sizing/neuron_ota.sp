@@ -1,9 +1,9 @@
 Neuron OTA with its bias cell and the membrane: loop gain, open-loop gain, PSRR, current, gate bias, slew and reset residue
 
-* Starting point, sized by hand from the plan's study
-.param wb=4 lb=3.2 w5=15 w7=30
-.param w1=60 l1=4.2 w3=5 l3=8.5 w6=8 l6=2.5
-.param cc=8 rz=5
+* Chosen point: the DE run's best of runs/neuron_ota_sizing.md, rounded off the model bin edges
+.param wb=2.29 lb=5.45 w5=11.12 w7=14.48
+.param w1=39.26 l1=4.57 w3=11.44 l3=7.78 w6=2.52 l6=1.05
+.param cc=7.85 rz=8.79
 
 * Primitives as xschem netlists them, so that the cells below have the schematics' devices and names
 .subckt mos_n D G S B  W=1 L=0.5 fingers=1

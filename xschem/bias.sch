@@ -18,7 +18,7 @@ N -80 20 -120 20 {lab=VSS}
 C {devices/lab_pin.sym} -120 20 0 0 {name=l3 lab=VSS}
 N 80 20 120 20 {lab=VSS}
 C {devices/lab_pin.sym} 120 20 0 1 {name=l4 lab=VSS}
-C {mos_p.sym} 400 0 0 0 {name=xdiode W=4 L=3.2 fingers=1}
+C {mos_p.sym} 400 0 0 0 {name=xdiode W=2.29 L=5.45 fingers=1}
 N 480 -40 520 -40 {lab=PBIAS}
 C {devices/lab_pin.sym} 520 -40 0 1 {name=l5 lab=PBIAS}
 N 320 -40 280 -40 {lab=PBIAS}

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=INN sim_pinnumber=4}
 C {devices/opin.sym} -400 -180 0 0 {name=p5 lab=OUT sim_pinnumber=5}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=PBIAS sim_pinnumber=6}
 C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=PHA sim_pinnumber=7}
-C {mos_p.sym} 0 0 0 0 {name=xtail W=3.75 L=3.2 fingers=4}
+C {mos_p.sym} 0 0 0 0 {name=xtail W=2.78 L=5.45 fingers=4}
 N -80 -40 -120 -40 {lab=PBIAS}
 C {devices/lab_pin.sym} -120 -40 0 0 {name=l1 lab=PBIAS}
 N 80 -40 120 -40 {lab=TAIL}
@@ -21,7 +21,7 @@ N 80 0 120 0 {lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l3 lab=VDD}
 N 80 40 120 40 {lab=VDD}
 C {devices/lab_pin.sym} 120 40 0 1 {name=l4 lab=VDD}
-C {differential_pair_p.sym} 0 300 0 0 {name=xpair W=30 L=4.2 fingers=2 dummies=1}
+C {differential_pair_p.sym} 0 300 0 0 {name=xpair W=19.63 L=4.57 fingers=2 dummies=1}
 N -80 260 -120 260 {lab=INN}
 C {devices/lab_pin.sym} -120 260 0 0 {name=l5 lab=INN}
 N -80 300 -120 300 {lab=INP}
@@ -34,7 +34,7 @@ N 80 300 120 300 {lab=FIRST}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l9 lab=FIRST}
 N 80 340 120 340 {lab=TAIL}
 C {devices/lab_pin.sym} 120 340 0 1 {name=l10 lab=TAIL}
-C {current_mirror_n.sym} 0 600 0 0 {name=xmirror W=2.5 L=8.5 fingers=2 ratio=1 dummies=1}
+C {current_mirror_n.sym} 0 600 0 0 {name=xmirror W=5.72 L=7.78 fingers=2 ratio=1 dummies=1}
 N -80 580 -120 580 {lab=MIR}
 C {devices/lab_pin.sym} -120 580 0 0 {name=l11 lab=MIR}
 N 80 580 120 580 {lab=FIRST}
@@ -43,7 +43,7 @@ N -80 620 -120 620 {lab=VSS}
 C {devices/lab_pin.sym} -120 620 0 0 {name=l13 lab=VSS}
 N 80 620 120 620 {lab=VSS}
 C {devices/lab_pin.sym} 120 620 0 1 {name=l14 lab=VSS}
-C {mos_p.sym} 500 0 0 0 {name=xload W=3.75 L=3.2 fingers=8}
+C {mos_p.sym} 500 0 0 0 {name=xload W=1.81 L=5.45 fingers=8}
 N 420 -40 380 -40 {lab=PBIAS}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l15 lab=PBIAS}
 N 580 -40 620 -40 {lab=OUT}
@@ -52,7 +52,7 @@ N 580 0 620 0 {lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l17 lab=VDD}
 N 580 40 620 40 {lab=VDD}
 C {devices/lab_pin.sym} 620 40 0 1 {name=l18 lab=VDD}
-C {mos_n.sym} 500 300 0 0 {name=xnulling W=1.5 L=5 fingers=1}
+C {mos_n.sym} 500 300 0 0 {name=xnulling W=1.5 L=8.79 fingers=1}
 N 420 260 380 260 {lab=VDD}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l19 lab=VDD}
 N 580 260 620 260 {lab=FIRST}
@@ -61,7 +61,7 @@ N 580 300 620 300 {lab=ZERO}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l21 lab=ZERO}
 N 580 340 620 340 {lab=VSS}
 C {devices/lab_pin.sym} 620 340 0 1 {name=l22 lab=VSS}
-C {mos_n.sym} 500 600 0 0 {name=xdriver W=2 L=2.5 fingers=4}
+C {mos_n.sym} 500 600 0 0 {name=xdriver W=0.63 L=1.05 fingers=4}
 N 420 560 380 560 {lab=FIRST}
 C {devices/lab_pin.sym} 380 560 0 0 {name=l23 lab=FIRST}
 N 580 560 620 560 {lab=OUT}
@@ -70,7 +70,7 @@ N 580 600 620 600 {lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l25 lab=VSS}
 N 580 640 620 640 {lab=VSS}
 C {devices/lab_pin.sym} 620 640 0 1 {name=l26 lab=VSS}
-C {mim_array.sym} 1000 300 0 0 {name=xmiller W=8 L=8 rows=1}
+C {mim_array.sym} 1000 300 0 0 {name=xmiller W=7.85 L=7.85 rows=1}
 N 920 280 880 280 {lab=ZERO}
 C {devices/lab_pin.sym} 880 280 0 0 {name=l27 lab=ZERO}
 N 920 320 880 320 {lab=ZERO}
