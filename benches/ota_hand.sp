@@ -87,7 +87,7 @@ let pole2_mhz = conductance / (susceptance / (2 * pi * ubw)) / (2 * pi) / 1e6
 print pole2_mhz
 
 * simulated slew, the slower of the 10 to 90% rise and fall
-save all @m.xdut3.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut3.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
+save all @m.xdut3.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut3.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut3.xpair.xb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut3.xmirror.xout.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut3.xtail.xm.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.1n 820n 0 2n
 meas tran rise_start when v(out3)=1.1 rise=1 td=20n
 meas tran rise_end when v(out3)=1.9 rise=1 td=20n
@@ -102,4 +102,17 @@ print rise_vus fall_vus
 meas tran load_rise find @m.xdut3.xload.xm.msky130_fd_pr__pfet_g5v0d10v5[id] at=150n
 meas tran driver_rise find @m.xdut3.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[id] at=150n
 meas tran first_rise find v(xdut3.first) at=150n
+
+* The fall is slower than Itail/Cc, because TAIL falls with the input, from near VDD where the tail is
+* almost in triode, and the pair's capacitance on TAIL takes part of the tail current; read the currents
+* and nodes at the middle of the fall
+meas tran half_fall when v(out3)=1.5 fall=1 td=420n
+meas tran first_fall find v(xdut3.first) when v(out3)=1.5 fall=1 td=420n
+meas tran zero_fall find v(xdut3.zero) when v(out3)=1.5 fall=1 td=420n
+meas tran tail_voltage_fall find v(xdut3.tail) when v(out3)=1.5 fall=1 td=420n
+meas tran pair_fall find @m.xdut3.xpair.xb.msky130_fd_pr__pfet_g5v0d10v5[id] when v(out3)=1.5 fall=1 td=420n
+meas tran mirror_fall find @m.xdut3.xmirror.xout.msky130_fd_pr__nfet_g5v0d10v5[id] when v(out3)=1.5 fall=1 td=420n
+meas tran driver_fall find @m.xdut3.xdriver.xm.msky130_fd_pr__nfet_g5v0d10v5[id] when v(out3)=1.5 fall=1 td=420n
+meas tran tail_fall find @m.xdut3.xtail.xm.msky130_fd_pr__pfet_g5v0d10v5[id] when v(out3)=1.5 fall=1 td=420n
+meas tran tail_voltage_high find v(xdut3.tail) at=415n
 .endc
