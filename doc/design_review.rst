@@ -21,12 +21,12 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - The loop bench leaves VSUM with no DC path. A single pfet_g5v0d10v5 gate held only by 1 pF gave a singular matrix in ngspice, which still exited 0. The OTA rails, the loop gain never reaches 0 dB, and phase_margin fails for a sound design, so the short_miller_cap fault can catch nothing.
      - Blocks phase_margin and the short_miller_cap fault.
      - A 1 GH inductor in series with a DC source is placed from VMEM to VSUM on the loop side of the probe. The margin is read at VMEM = 1.0 V and 2.0 V, and the bench prints both operating points.
-     - Open: ota_loop at both operating points and every corner, and the short_miller_cap fault entry.
+     - Partly: ota_loop prints both operating points and the margin at each, on the schematics 65.9 deg at least (ff_cold, VMEM = 1.0 V or 2.0 V, the smaller) in ``signoff run signoff/lif_neuron.toml``, and tests/test_ota_benches.py: test_open_loop_prints_no_phase_margin cuts the OTA's output from the probe and requires that no margin be printed. Open: the short_miller_cap fault entry and the extracted netlists.
    * - R3
      - With only a 1 GH feedback inductor, the 96 fF of gate capacitance at the inverting input keeps the loop closed below about 16 Hz and well above it. The gain reads about 0 dB wherever the DC gain should be read.
      - Blocks ota_dc_gain.
      - An LC servo is used (1 GH from the output to the inverting input and 1 F from the inverting input to VREF), and the gain is read at 1 Hz.
-     - Open: ota_ac, compared once with the hand value gm1*(ro2||ro4)*gm6*(ro6||ro7).
+     - ota_ac reads 86.8 dB at least on the schematics (ss_hot). tests/test_ota_hand.py: test_hand_figure_agrees compares the gain at tt with gm1*(ro2||ro4)*gm6*(ro6||ro7) from the operating point (90.07 against 90.07 dB). Open: the extracted netlists.
    * - R4
      - With one switch across the membrane, VSUM is still near 1.75 V when a 30 ns pulse ends, because the OTA slews at only 4 uA / 0.5 pF = 8 V/us. Returning VSUM to VREF moves 50 to 80 fF times 0.75 V through the membrane, which is 4 to 8% of C*Vth, and rate_error misses 5% at every input current.
      - Blocks rate_error.
@@ -41,7 +41,7 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - The offset budget gave 3 mV each to the OTA and the comparator, 4.24 mV in quadrature and above the 3.5 mV aim. At a true 4.24 mV, a 40-sample estimate exceeds 5 mV on about 5% of draws. The NMOS load of the OTA adds about 1.4 mV referred to the input.
      - Degrades threshold_sigma.
      - The OTA and the comparator each get 2.5 mV with their load devices referred to the input, 3.5 mV in quadrature. A PMOS pair of 64 um2 devices gives 2.1 mV before its load and about 2.6 mV with it, so each input device of the OTA is at least 100 um2.
-     - Partly: the row pair_offset_sigma holds the 64 um2 PMOS pair of test_differential_pair, alone and without its load, to at most 2.7 mV over 40 mismatch samples against a Pelgrom figure of 2.12 mV. It reads 1.81 mV in ``signoff run signoff/primitives.toml``. Open: neuron_threshold with 40 samples, and each block's offset with its load devices.
+     - Partly: the row pair_offset_sigma holds the 64 um2 PMOS pair of test_differential_pair, alone and without its load, to at most 2.7 mV over 40 mismatch samples against a Pelgrom figure of 2.12 mV. It reads 1.81 mV in ``signoff run signoff/primitives.toml``. The own rows ota_offset_sigma (at most 2.5 mV over 40 samples, with the mirror load and the second stage) and ota_offset_range read 1.564 mV and -2.77 to 4.37 mV on the OTA's schematics, and a 300-sample run reads 1.52 mV (doc/neuron_ota.rst). Open: neuron_threshold with 40 samples, the comparator's offset, and the OTA's rows on the extracted netlists.
    * - R7
      - A gradient step was taken only when the distance improved by more than delta, the reverse of line 1 of Algorithm 1. A unit locked at 0.050 that improves to 0.046 with delta = 0.01 keeps stepping back and stops after theta iterations just short of the specification.
      - Degrades the sizer proof.
@@ -66,7 +66,7 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - The OTA cannot recover its Miller capacitor within the reset pulse. At firing VMEM is 2.0 V. Phase A pulls it to 1.0 V, and Cc (0.5 pF) drags the second-stage gate down with it, to about 0.2 V in the plan's study, which turns the NMOS driver off. Only the first stage restores that charge, which takes 0.5 pF x 1 V / 4 uA = 125 ns, longer than the 100 ns pulse. In phase B the 8 uA load lifts VMEM and VSUM, and switch S1 opens with both above VREF, so the summing node's own capacitance (about 0.13 pF) dumps its charge onto the membrane. Worked by hand with a rise of 0.2 V, about 26 mV (2.6%) is left on C and the rate error at 200 nA is about 6.6%. The schematic study of the plan's design review, section Second review: the reset, puts both nodes about 0.5 V above VREF at release and the rate at 200 nA 7.8% slow at tt and 8.6% at ss_hot.
      - Blocks rate_error.
      - The equalizing switch S3 is placed across the Miller capacitor alone (from its junction with the nulling resistor to the output) and is closed in phase A with switches S1 and S2, so Cc is discharged while both plates of the membrane are pulled to VREF. The reset runs in two phases, phase A (about 30 ns) with S1, S2 and S3 closed and phase B (about 70 ns) with S1 alone, in which the OTA settles as a follower before the membrane is released. The own row reset_residue holds the residue within 3 mV at every corner. The OTA tracking error Cc*IIN/(C*gm1) (0.5%) and the charge left by the reset (0.3%) are lines of the rate budget. The neuron's OTA is sized against a short reset transient at tt, ss_hot and ff_cold. With S3 at the second-stage gate, the study left at most 3 mV at these corners and a rate error of 1.7 to 2.0%, and R14 moved S3 across the capacitor.
-     - Open: neuron_reset at every corner (row reset_residue), neuron_rate at tt, ss_hot and ff_cold, and the neuron's OTA sized by the sizer with the reset transient among its figures.
+     - Partly: the neuron's OTA is sized with the reset transient among its figures, S3 across the Miller capacitor and the switches as kit devices (sizing/neuron_ota.toml, residue_mv within 2 mV 20 ns and 200 ns after release). At the chosen point the residue is 0.38, 1.01 and 0.78 mV at tt, ss_hot and ff_cold (runs/neuron_ota_sizing.md) and at most 1.74 mV at the crossings (runs/neuron_ota_crossings.md). Open: neuron_reset at every corner (row reset_residue) and neuron_rate at tt, ss_hot and ff_cold.
    * - S2
      - No load was defined for SPIKE, whose driver also switched the reset switches. A driver sized for the switch gates (about 10 fF) passes every row, but 0.6 pF of routing in a user's design on the node that carries both switch gates stretches the edges to about 25 ns at ss_hot, most of phase A. VMEM then never comes within 78 mV of VREF in phase A, switch S1 opens 75 mV high, and the rate error rises past 3.5% before comparator delay is counted. The reset depends on the routing, and the margin gained by the fix of S1 is lost in use.
      - Degrades rate_error in use.
@@ -76,22 +76,22 @@ This table holds the findings of the design reviews of the plan (Dhovel architec
      - When a 2 um / 0.5 um switch S1 opens, part of its channel charge goes into the summing node, and the integrator moves all of it onto the membrane. With IIN = 0, V(VMEM) - V(VSUM) after release is 3.85 mV at tt, 3.45 mV at ss_hot and 4.31 mV at ff_cold, so the injection alone misses the 3 mV of reset_residue. The row as first worded (VMEM - VREF less the ramp) also took in the OTA's offset and its tracking step of 4.5 to 5.4 mV.
      - Blocks reset_residue.
      - A dummy NMOS of half the size of S1, with drain and source on VSUM and its gate driven by the inverse of S1's gate, cancels the injection. reset_residue measures V(VMEM) - V(VSUM) 20 ns after S1 opens, less IIN*t/C.
-     - Open: neuron_reset at every corner (row reset_residue), and a one-off run of neuron_reset with and without the dummy, whose result is kept in the OTA's design notes.
+     - Partly: the reset transient of sizing/neuron_ota.sp has the half-size dummy switch on VSUM, driven by the inverse of S1's gate, and its residue is 0.38 to 1.01 mV at tt, ss_hot and ff_cold at the chosen point (runs/neuron_ota_sizing.md); the review behind rows N1 to N9 found 4.4 mV at tt on a copy without the dummy. Open: neuron_reset at every corner (row reset_residue), and the one-off run with and without the dummy on the extracted OTA and membrane, whose result will be kept in doc/neuron_ota.rst.
    * - R14
      - With S3 at the second-stage gate, phase A holds that gate at VREF, while its settled bias is the mirror's VGS at 2 uA, 0.79 to 0.90 V for an 8 um / 2 um mirror. The driver then sinks 34 to 46 uA through switches S1 and S2, and VSUM ends about 70 mV below VREF. Through a 25 kOhm nulling resistor Cc also discharges with a time constant of 14 ns and still holds about 120 mV after 30 ns, while phase B can absorb only about 13 mV.
      - Degrades reset_residue and rate_error at ss_hot.
      - S3 is placed across the Miller capacitor alone, which discharges it in about 2 ns. The second-stage gate bias must lie within 20 mV of VREF at tt, ss_hot and ff_cold, and this bias is a figure of the sizing problem of the neuron's OTA.
-     - Open: the sizing run of the neuron's OTA, neuron_reset at every corner, and an operating-point bench of the OTA that prints the second-stage gate bias.
+     - Partly: the sizing run (runs/neuron_ota_sizing.md) holds the gate bias within 20 mV at tt, ss_hot and ff_cold, 10.4, -2.2 and 5.9 mV at the chosen point, and ota_op prints it for the own row ota_gate_bias, which is met at those corners and missed at sf and fs (-92.7 and 113.6 mV), where it stays in signoff/pending with the analysis in doc/neuron_ota.rst; the residue that it guards holds there (0.64 and 0.42 mV). Open: neuron_reset at every corner.
    * - R15
      - Where r is at or below a = 0.5, the update moves only bias-type parameters, but a Pelgrom offset figure depends on device areas alone. An input pair of 11.5 um2 or less gives 5 mV or more, so about 29% of starts drawn log-uniformly freeze until a refill replaces them.
      - Degrades the sizer and threshold_sigma.
      - A figure that depends on areas alone is held by the parameter ranges (each input device at least 100 um2), not by the specification.
-     - tests/test_sizer_update.py: test_figure_of_a_non_bias_parameter_stays_below_a. sizing/miller_ota.toml holds its input pair to 8 um2 or more by the ranges of w1 and l1. Open: the problem file of the neuron's OTA, with each input device at least 100 um2.
+     - tests/test_sizer_update.py: test_figure_of_a_non_bias_parameter_stays_below_a. sizing/miller_ota.toml holds its input pair to 8 um2 or more by the ranges of w1 and l1. sizing/neuron_ota.toml holds each input device to at least 100 um2 (w1 from 25 um with l1 from 4 um) and each mirror device to 16 um2 (design review N5) by their ranges; the chosen point has 179 um2 and 89 um2.
    * - R16
      - The kit's ss and ff library sections load different model cards, so alterparam cannot move one ngspice process from corner to corner. Both sections also load typical passives, so at ff_cold the sizer would see Cc 12% high and a phase margin about 2 deg better than sign-off measures.
      - Degrades phase_margin and the simulation counts of the proof.
      - Each corner has its own worker process, which sets the corner's capacitor and resistor values from the kit's passive-corner files, and every corner run counts as one simulation.
-     - tests/test_sizer_signoff.py: test_corners_differ (UBW 21.04 against 25.49 MHz, phase margin 79.5 against 61.5 deg at the default point), test_engine_matches_signoff_sim at ss_hot and ff_cold (every figure to the last digit that ``signoff sim`` prints) and test_typical_passives_would_be_caught; tests/test_sizer_engine.py checks the passive files of each corner's header, and test_simulations_count counts every corner run.
+     - tests/test_sizer_signoff.py: test_corners_differ (UBW 21.04 against 25.49 MHz, phase margin 79.5 against 61.5 deg at the default point), test_engine_matches_signoff_sim at ss_hot and ff_cold (every figure to the last digit that ``signoff sim`` prints) and test_typical_passives_would_be_caught; tests/test_sizer_engine.py checks the passive files of each corner's header, and test_simulations_count counts every corner run. tests/test_neuron_ota_signoff.py holds the neuron OTA's template to ``signoff sim`` on the cells' schematics (every figure within 0.1%) and to the sign-off benches ota_ac, ota_loop, ota_psrr, ota_op and ota_slew (within 0.5%) at tt, ss_hot and ff_cold.
    * - R17
      - Plotted against iterations, as in Figure 4 of the paper, an iteration of the hybrid costs about 280 simulations and one of DE or PSO 20, so the curves do not compare like costs.
      - Degrades the comparison in the proof.

@@ -114,7 +114,7 @@ Current
    The OTA's current is the current it takes from VDD alone, its tail and second stage, which mirror the bias cell's PMOS diode. The bias cell's own 2 uA (IBIAS and the PMOS diode branch) is its own line of the supply budget and is printed by ota_op beside the OTA's.
 
 Offset
-   The OTA's share of the threshold sigma is 2.5 mV with its load devices referred to the input. The sizing problem estimates it from the kit's Pelgrom coefficients (12 mV um for the PFET pair, 8.2 mV um for the NFET mirror, the mirror referred to the input by gm3/gm1) and aims at 2.05 mV, because the kit's mismatch model reads about 6% above that estimate and a 40-sample sigma is uncertain by about 11%. Each input device is at least 100 um2 and each mirror device at least 16 um2 through the ranges. At the chosen point the estimate reads 1.56 mV at tt, the row's 40 samples give 1.564 mV and a 300-sample run (``signoff sim signoff/lif_neuron.toml ota_offset --schematic --samples 300``) gives 1.52 mV. The own row ota_offset_range holds every sample within 15 mV, so that a railed follower, whose samples all read the same, fails.
+   The OTA's share of the threshold sigma is 2.5 mV with its load devices referred to the input. The sizing problem estimates it from the kit's Pelgrom coefficients (12 mV um for the PFET pair, 8.2 mV um for the NFET mirror, the mirror referred to the input by gm3/gm1) and aims at 2.05 mV, because the kit's mismatch model read 6% above that estimate at an earlier point (2.53 against 2.38 mV over 300 samples) and a 40-sample sigma is uncertain by about 11%. Each input device is at least 100 um2 and each mirror device at least 16 um2 through the ranges. At the chosen point the estimate reads 1.56 mV at tt, the row's 40 samples give 1.564 mV and a 300-sample run (``signoff sim signoff/lif_neuron.toml ota_offset --schematic --samples 300``) gives 1.52 mV. The own row ota_offset_range holds every sample within 15 mV, so that a railed follower, whose samples all read the same, fails.
 
 Model bin edges
    The kit's thick-oxide models are binned in L at 0.6, 0.8, 1, 2, 4 and 8 um and in W at 0.75, 1, 3, 5 (NMOS), 7, 15 and 20 um. A size on an edge can select either bin, and the bins differ: at L = 2 um the PMOS substrate current of a device 3 um or wider drops out, which moved the gain by 19 dB between L = 1.9, 2.0 and 2.1 um. A netlist that writes the size as a number and one that writes it as an expression can select different bins, so the schematic and its extracted netlist could simulate different devices. Every size of the three cells lies more than 1% from an edge (tests/test_neuron_cells.py), and the PMOS mirror length ranges from 3 um, above the range where the substrate current is large.

@@ -57,3 +57,30 @@ def test_railed_follower_fails_psrr_and_offset():
     assert re.search(r"fail psrr/schematic: .*no line 'psrr_db = number' was printed", run.stdout)
     assert re.search(r"fail ota_offset_range/schematic: .*40 outside", run.stdout)
     assert "SIGNOFF FAIL" in run.stdout
+
+
+LOOP_OTA = "xota vdd vss ref vsum x pbias vss miller_ota"
+LOOP_CUT = "xota vdd vss ref vsum cut pbias vss miller_ota\nRcut cut vss 1meg\nRopen x vss 1meg"
+
+
+# With the OTA's output cut from the probe, the loop gain never reaches 0 dB, and the bench must print no margin
+def test_open_loop_prints_no_phase_margin():
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    deck = (ROOT / "benches" / "ota_loop.sp").read_text()
+    assert LOOP_OTA in deck, f"benches/ota_loop.sp no longer holds the line '{LOOP_OTA}'"
+    (FOLDER / "ota_loop.sp").write_text(deck.replace(LOOP_OTA, LOOP_CUT))
+    config = FOLDER / "open_loop.toml"
+    config.write_text(CONFIG.replace('name = "railed"', 'name = "open_loop"')
+                      .replace('name = "ota_psrr"\ndeck = "build/tests/railed/ota_psrr.sp"',
+                               'name = "ota_loop"\ndeck = "build/tests/railed/ota_loop.sp"'))
+
+    print("signoff sim ota_loop at tt with the OTA's output cut")
+    run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "ota_loop", "--corner", "tt", "--schematic"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(run.stdout[-2000:])
+    line = re.search(r"^ota_loop tt: (.*)$", run.stdout, re.M)
+    assert line, run.stdout + run.stderr
+    assert "phase_margin_deg=" not in line[1]
+    assert re.search(r"row phase_margin, not measured", run.stdout)
