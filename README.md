@@ -25,9 +25,9 @@ The times below were measured on this project's 8-core machine, in a fresh clone
 
 | Command | Time |
 |---|---|
-| `HOME=$(mktemp -d) taskset -c 0,1 make`, first run, including .venv | 52 s |
-| `HOME=$(mktemp -d) taskset -c 0,1 make test`, after that | 69 s |
-| `HOME=$(mktemp -d) taskset -c 0,1 make`, with .venv in place | 30 s |
+| `HOME=$(mktemp -d) taskset -c 6,7 make`, first run, including .venv | 69 s |
+| `HOME=$(mktemp -d) taskset -c 6,7 make test`, after that | 128 s |
+| `HOME=$(mktemp -d) taskset -c 6,7 make`, with .venv in place | 43 s |
 | `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`, in another fresh clone | 266 s |
 
 ## Sizing
@@ -39,6 +39,10 @@ The sizer runs on a problem file, which names a template deck, the parameters wi
 It prints a line for every iteration and ends with the best point it found. To simulate one point at every corner of the problem, give its parameters (the others take the template's defaults):
 
     .venv/bin/python -m dhovel.sizer sizing/miller_ota.toml --point ibias=4u cc=12
+
+The neuron's OTA has its own problem, sized at tt, ss_hot and ff_cold. With `--sizer de` the same command runs DE from the same starts, for a comparison at an equal simulation budget (runs/neuron_ota_sizing.md):
+
+    .venv/bin/python -m dhovel.sizer sizing/neuron_ota.toml --sizer de --seed 1 --budget 11700
 
 `make sizer-short` runs the short form that CI runs (4 units and 5 iterations at tt). doc/sizer.rst describes the problem files, the options, the progress lines and the evaluation engine, and runs/sizer_throughput.md holds the throughput run.
 
