@@ -108,7 +108,7 @@ Nulling resistor
    A triode NMOS, 1.5 um wide with its gate at VDD, whose length sets the resistance. It stays in triode over the output's swing because FIRST sits near 1.0 V.
 
 Second-stage gate bias
-   Shorting Cc in phase A is right only because the second-stage gate FIRST settles near VREF, so the settled Miller capacitor holds almost nothing. In closed loop, FIRST settles at the VGS that the driver needs to carry the load's current, so the driver's size and length, not the mirror's, set it. The sizing problem holds it within 20 mV of VREF at tt, ss_hot and ff_cold. At the chosen point it reads 10.4, -2.2 and 5.9 mV there, because those corners pair the slow process with heat and the fast one with cold, whose threshold shifts cancel. At sf and fs the shifts add, and the bias reads -92.7 mV and 113.6 mV, so the own row ota_gate_bias, which holds at every corner, is missed there and stays in signoff/pending. A sweep of the driver's length (1.05, 2.5, 5 and 9.5 um, ten widths each from 2 to 80 um, at the chosen point otherwise) came closest at 5 um and 15.5 um, with 55.3 mV at sf and 44.0 mV at fs, and lost the phase margin there (26 deg); no point of the sweep kept both within 20 mV. FIVE_CORNER_DE The residue that the row guards holds nonetheless: the sizing template's reset transient gives 0.64 mV at sf, 0.42 mV at fs and at most 1.74 mV at the crossings of runs/neuron_ota_crossings.md, where the bias moves by up to 163 mV, so phase B absorbs more than the plan's 13 mV estimate.
+   Shorting Cc in phase A is right only because the second-stage gate FIRST settles near VREF, so the settled Miller capacitor holds almost nothing. In closed loop, FIRST settles at the VGS that the driver needs to carry the load's current, so the driver's size and length, not the mirror's, set it. The sizing problem holds it within 20 mV of VREF at tt, ss_hot and ff_cold. At the chosen point it reads 10.4, -2.2 and 5.9 mV there, because those corners pair the slow process with heat and the fast one with cold, whose threshold shifts cancel. At sf and fs the shifts add, and the bias reads -92.7 mV and 113.6 mV, so the own row ota_gate_bias, which holds at every corner, is missed there and stays in signoff/pending. A sweep of the driver's length (1.05, 2.5, 5 and 9.5 um, ten widths each from 2 to 80 um, at the chosen point otherwise) came closest at 5 um and 15.5 um, with 55.3 mV at sf and 44.0 mV at fs, and lost the phase margin there (26 deg); no point of the sweep kept both within 20 mV. A DE run of 6000 simulations on the sizing problem with sf and fs added to its corners (runs/neuron_ota_sizing.md) ended with the gate bias at 58.4 mV at its worst corner and the phase margin at 51.5 deg. The residue that the row guards holds nonetheless: the sizing template's reset transient gives 0.64 mV at sf, 0.42 mV at fs and at most 1.74 mV at the crossings of runs/neuron_ota_crossings.md, where the bias moves by up to 163 mV, so phase B absorbs more than the plan's 13 mV estimate.
 
 Current
    The OTA's current is the current it takes from VDD alone, its tail and second stage, which mirror the bias cell's PMOS diode. The bias cell's own 2 uA (IBIAS and the PMOS diode branch) is its own line of the supply budget and is printed by ota_op beside the OTA's.

@@ -83,4 +83,8 @@ Two starts of runs on the first problem were stopped within minutes, because 5 o
 
 ## Gate bias at sf and fs
 
-The sizing corners do not include sf and fs, where the chosen point's gate bias is -92.7 mV and 113.6 mV (doc/neuron_ota.rst). FIVE_CORNER_RUN
+The sizing corners do not include sf and fs, where the chosen point's gate bias is -92.7 mV and 113.6 mV (doc/neuron_ota.rst). To see how far the gate bias can come at those corners, DE ran once more from seed 1 on a copy of the problem whose corners are all five locked ones, with a budget of 6000 simulations (32 min 4 s, 6 workers):
+
+    python -m dhovel.sizer build/sizer/neuron_ota_five.toml --sizer de --seed 1 --budget 6000 --workers 6
+
+The copy differs from sizing/neuron_ota.toml only in its corners line and in absolute paths to the template and the limits file. It ended at a distance of 2.153 after 6000 simulations, with the gate bias at 58.4 mV at its worst corner, the phase margin at 51.5 deg, the offset estimate at 2.082 mV and UBW at 4.96 MHz, so it met neither the gate bias at sf and fs nor the other aims. One point had no figures, because its transient stopped at 791 ns with a timestep too small (fs). Together with the chosen point (113.6 mV at fs) and a sweep of the driver's length and width (doc/neuron_ota.rst, closest 55.3 mV at sf with 26 deg of margin), this is the third recorded attempt at the row ota_gate_bias at sf and fs, which stays in signoff/pending.
