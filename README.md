@@ -25,10 +25,10 @@ The times below were measured on this project's 8-core machine, in a fresh clone
 
 | Command | Time |
 |---|---|
-| `HOME=$(mktemp -d) taskset -c 6,7 make`, first run, including .venv | 69 s |
-| `HOME=$(mktemp -d) taskset -c 6,7 make test`, after that | 128 s |
+| `HOME=$(mktemp -d) taskset -c 6,7 make`, first run, including .venv | 65 s |
+| `HOME=$(mktemp -d) taskset -c 6,7 make test`, after that | 109 s |
 | `HOME=$(mktemp -d) taskset -c 6,7 make`, with .venv in place | 43 s |
-| `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`, in another fresh clone | 266 s |
+| `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`, in another fresh clone | 348 s |
 
 ## Sizing
 
