@@ -75,7 +75,7 @@ A parameter's type is one of current, voltage, width, length, resistor and capac
 
 A figure's sense is min (the figure must be at least its bound) or max (at most its bound). The bound must not be zero, because shortfalls are divided by it. Parameter and figure names are lower case, and a parameter must not take the name of an ngspice function (ln is the natural logarithm, for example) or vdd, which the sizer sets from the corner.
 
-A figure with neither sense nor bound is a reported figure, which is printed but not sized for. Like any other figure, it is read from the template and checked when the problem is read, and a point that lacks it is voided, but it never enters the distance, the ratio r of the bias-aware weights or the gradient. sizing/neuron_ota.toml reports the unity-gain frequency (ubw_mhz) and the slew rate (slew_vus) of the OTA in this way, after its scored figures. A figure with only one of sense and bound is refused, and a problem must have at least one scored figure. A reported figure has no worse side, so a point's figures hold its value at the first of the problem's corners. The final report marks it "(reported)".
+A figure with neither sense nor bound is a reported figure, which is printed but not sized for. Like any other figure, it is read from the template and checked when the problem is read, and a point that lacks it is voided, but it never enters the distance, the ratio r of the bias-aware weights or the gradient. sizing/neuron_ota.toml reports the unity-gain frequency (ubw_mhz) and the slew rate (slew_vus) of the OTA in this way, after its scored figures. A figure with only one of sense and bound is refused, and a problem must have at least one scored figure. A reported figure has no worse side, so a point's figures hold its value at the first of the problem's corners. The final report marks it "(reported, at tt)", naming that corner.
 
 A problem file that cannot be run is refused before anything is simulated, with a message that names the parameter, figure or key at fault. This covers a missing or unknown key, a range outside the model bins, a sense without a bound or a bound without a sense, a corner that the limits file does not define, and a template that lacks a parameter's .param or a figure's print line or holds a line that the sizer cannot run (see Writing a template). A parameter, figure or corner is named by its name (parameter lg: unknown key 'step'), and by its position in the file only when it has no usable name (parameter 4 when the fourth parameter's name is missing or not lower case).
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from dhovel.netlist import number, read_netlist, split_card, split_params
+from dhovel.netlist import number, read_netlist
+from dhovel.sizer import problem
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST_SH = ROOT / "xschem" / "netlist.sh"
@@ -25,12 +26,7 @@ def evaluate(text, scope):
 
 
 def template_defaults():
-    scope = {}
-    for line in TEMPLATE.read_text().splitlines():
-        if line.lower().startswith(".param "):
-            _, params = split_params(split_card(line)[1:])
-            scope.update({key.lower(): number(value) for key, value in params.items()})
-    return scope
+    return problem.load(ROOT / "sizing" / "neuron_ota.toml").defaults()
 
 
 def kit_devices(netlist, name, nets, scope, path=""):

@@ -1,17 +1,16 @@
 # Neuron OTA sizing figures against signoff sim on the cells' schematics
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from dhovel.sizer import engine, problem
+from signoff_sim import figures as sim_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/neuron_ota_signoff.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
+CELLS = ("miller_ota", "bias", "membrane")
 
 # Each figure within 0.1% or 0.01 of its unit, whichever is larger
 RELATIVE = 1e-3
@@ -38,23 +37,7 @@ def sizer_figures(sizing, tmp_path_factory):
 
 
 def signoff_figures(corner, config=CONFIG, bench="neuron_ota"):
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
-    for cell in ("miller_ota", "bias", "membrane"):
-        if not (ROOT / "build" / "netlist" / f"{cell}.spice").exists():
-            pytest.fail(f"build/netlist/{cell}.spice is missing; run make netlists")
-    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--schematic"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
-    # signoff sim exits 1 when a row is missed, which is no reason to doubt its figures
-    line = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.M)
-    assert line and "ngspice:" not in line[1], f"signoff sim printed no figures:\n{run.stdout}{run.stderr}"
-
-    # a name printed more than once reads as a range, lowest..highest
-    figures = {}
-    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-    for name, low, high in re.findall(rf"(\w+)=({number})(?:\.\.({number}))?", line[1]):
-        figures[name] = (float(low), float(high or low))
-    return figures
+    return sim_figures(config, bench, corner, CELLS)
 
 
 def test_corners_of_the_problem(sizing):

@@ -1,14 +1,11 @@
 # Neuron OTA against its hand calculations at tt
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from signoff_sim import figures as sim_figures
+
 CONFIG = "tests/cases/ota_hand.toml"
 
 # A hand figure within this factor of the simulated one; a factor of 2 in either direction is caught.
@@ -39,17 +36,8 @@ def agrees(simulated, hand, decibels=False, factor=FACTOR):
 
 @pytest.fixture(scope="module")
 def figures():
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
-    if not (ROOT / "build" / "netlist" / "miller_ota.spice").exists():
-        pytest.fail("build/netlist/miller_ota.spice is missing; run make netlists")
     print("signoff sim ota_hand at tt on the schematic")
-    run = subprocess.run(["signoff", "sim", CONFIG, "ota_hand", "--corner", "tt", "--schematic"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    line = re.search(r"^ota_hand tt: (.*)$", run.stdout, re.M)
-    assert line, f"signoff sim printed no figures:\n{run.stdout}"
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line[1])}
+    return {name: low for name, (low, _) in sim_figures(CONFIG, "ota_hand", "tt", ("miller_ota", "bias")).items()}
 
 
 @pytest.mark.parametrize("simulated, hand, decibels", PAIRS)

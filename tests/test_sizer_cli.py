@@ -292,7 +292,7 @@ def test_report_marks_a_reported_figure(tmp_path, capsys):
     cli.report(sizing, result, SimpleNamespace(simulations=10, failures=0))
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
-    assert lines[-2:] == ["  idd_ua = 12 (bound >= 10)", "  idd_ma = 0.012 mA (reported)"]
+    assert lines[-2:] == ["  idd_ua = 12 (bound >= 10)", "  idd_ma = 0.012 mA (reported, at tt)"]
 
 
 def test_point_without_figures_at_a_corner(monkeypatch, tmp_path, capsys):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dhovel.sizer.hybrid import Best, Interrupted, Record, mutate, partners, progress, refill, run
+from dhovel.sizer.hybrid import Best, Interrupted, Record, mutate, partners, progress, refill, run, starting_points
 from dhovel.sizer.problem import Figure, Parameter, Problem
 from dhovel.sizer.update import FIRST_READING, Settings
 from sizer_fakes import Fake, amplifier, amplifier_figures
@@ -317,3 +317,12 @@ def test_interrupt_before_any_result():
         run(amplifier(), Stopping(amplifier_figures, 1), Settings(group=3), seed=1, log=quiet)
     result = caught.value.result
     assert result.point is None and result.figures is None and result.iterations == 0
+
+
+# A baseline that takes starting_points runs from exactly the hybrid's own starts
+def test_starting_points_are_the_runs_own():
+    drawn = run(amplifier(), Fake(amplifier_figures), Settings(iterations=3), seed=5, log=quiet)
+    given = run(amplifier(), Fake(amplifier_figures), Settings(iterations=3), seed=5, log=quiet,
+                starts=starting_points(5, Settings().group, amplifier().size))
+    assert drawn.history == given.history
+    assert drawn.point.tolist() == given.point.tolist()

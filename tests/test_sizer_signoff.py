@@ -1,13 +1,12 @@
 # Sizer figures against signoff sim at the corners with their own passives
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from dhovel.sizer import engine, problem
+from signoff_sim import printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/sizer_signoff.toml"
@@ -22,15 +21,8 @@ def default_point():
 
 
 def signoff_figures(corner):
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "sim", CONFIG, "miller_ota", "--corner", corner, "--schematic"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    line = re.search(r"^miller_ota \S+: (.*)$", run.stdout, re.M)
-    assert line, f"signoff sim printed no figures:\n{run.stdout}"
-    found = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line[1]))
-    assert set(found) == set(FIGURES), line[0]
+    found = printed(CONFIG, "miller_ota", corner)
+    assert set(found) == set(FIGURES), found
     return found
 
 

@@ -8,8 +8,6 @@ import sys
 from pathlib import Path
 
 from dhovel import kit
-import numpy as np
-
 from dhovel.sizer import baselines, engine, hybrid, problem, update
 
 
@@ -190,7 +188,7 @@ def run(sizing, evaluator, options, budget):
         return hybrid.run(sizing, evaluator, settings(options), seed=options.seed, log=log)
 
     # DE takes the hybrid's starts, and enough iterations that the budget ends it
-    starts = np.random.default_rng(options.seed).random((options.starts, sizing.size))
+    starts = hybrid.starting_points(options.seed, options.starts, sizing.size)
     chosen = dataclasses.replace(settings(options), iterations=-(-budget // options.starts) + 1)
     try:
         return baselines.de(sizing, evaluator, chosen, options.seed, starts, log=log, budget=budget)
@@ -259,10 +257,13 @@ def report(sizing, result, evaluator):
     values = sizing.values(result.point)
     for parameter in sizing.parameters:
         print(f"  {parameter.name} = {values[parameter.name]:.4g} {parameter.unit}".rstrip())
+
+    # a reported figure has no worst corner, so it is given at the first
+    first = sizing.corners[0].name if sizing.corners else "the one corner"
     for figure in sizing.figures:
         value = result.figures[figure.name]
         if figure.reported:
-            print(f"  {figure.name} = {value:.4g} {figure.unit}".rstrip() + " (reported)")
+            print(f"  {figure.name} = {value:.4g} {figure.unit}".rstrip() + f" (reported, at {first})")
             continue
         print(f"  {figure.name} = {value:.4g} (bound {bound_text(figure)})")
 

@@ -131,6 +131,11 @@ def progress(record, elapsed):
             f"simulations {record.simulations}, {elapsed:.1f} s")
 
 
+def starting_points(seed, group, size):
+    """The starts that run draws from a seed when none are given, for a baseline on the same starts."""
+    return np.random.default_rng(seed).random((group, size))
+
+
 def run(problem, evaluator, settings=None, seed=0, log=print, starts=None):
     """Size a problem with a group of deterministic units refilled by DE (Algorithm 2).
 
